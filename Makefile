@@ -1,0 +1,62 @@
+CONFIG  ?= signoff/halim.toml
+CORNER  ?= tt
+BENCHES := channel droop gain settle inl noise loop startup comparator
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# photocurrents (A) for full-scale and half-scale pixels, and nine levels over 0.8 V
+CHANNEL_LIGHT := 8e-9 4e-9
+INL_LIGHT := 0 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9 8e-9
+
+.PHONY: all phases rtl venv channel test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
+
+all: rtl
+
+# LOGIC
+rtl: build/halim_ctrl.vvp
+
+build/halim_ctrl.vvp: rtl/halim_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $<
+
+# PYTHON
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@touch $@
+
+# ONE BENCH AT ONE CORNER
+$(addprefix sim-,$(BENCHES)): sim-%: rtl venv
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# MAIN JOB
+channel: rtl venv
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+	$(PYTHON) scripts/channel_report.py build/signoff/halim.sim.channel/spec/channel/$(CORNER) doc/channel_out.png
+
+# TESTS
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl venv
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build
+
+# GENERATED PHASES
+phases:
+	python3 scripts/phases.py channel --light $(CHANNEL_LIGHT) -o bench/channel_phases.inc
+	python3 scripts/phases.py inl --light $(INL_LIGHT) -o bench/inl_phases.inc

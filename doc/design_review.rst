@@ -1,0 +1,79 @@
+HALIM design review
+===================
+
+The plan was reviewed against the specification before design work started, once for normal operation, once for limits and mode changes and once for its budgets. Every finding below came with a worked failing case. The plan was changed as shown and no limit of the specification was eased. A second reading of the plan found the two pixel-timing cases at the end of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A soft reset held high through the hold keeps charging the photodiode as Vt ln(t), so the reference of row 0 sits 146 to 184 mV below that of row 127 and falls under light (about 4% INL). Only the signal sample sees the falling edge of rst (about 30 mV of feedthrough), and one trim code cannot cancel an offset that depends on the row.
+     - blocker
+     - The pixel uses a hard reset to vrst (tied to vmid, 1.8 V), which erases history. rst falls before the exposure and again in the rewrite, so both samples carry the same edge, and rst is high only between samples.
+     - The channel bench prints offset_before_mv and trim_code at every corner. The line-0 against 1 ms hold comparison at ss_cold and ff_hot is not run yet and is listed as pending.
+   * - R2
+     - With a 20 uA follower in the level table and a reset level that tracked vdd, the 40 uA column source at fs_hot had only 0.06 to 0.15 V and fell into triode at the dark level (about 3.5% INL).
+     - major
+     - The hard reset removes the tracking and the levels were recomputed at 40 uA. The column tops out near 2.5 V, which leaves at least 0.44 V at 3.0 V.
+     - The channel bench prints column_room_mv (drain-source voltage of the column source above saturation at the dark level), which must be 50 mV or more.
+   * - R3
+     - The settling budget summed to exactly 200 ns, mixed 128 and 250 rows and left out the comparator input. With them it reached 212 to 227 ns.
+     - major
+     - 128 rows and a 7.5 us line are used everywhere. The comparator is held to 0.3 pF on out, the budget counts cap wcs, and the OTA runs at 160 uA with gm of at least 0.65 mS and 40 uA of slew current.
+     - The settle bench drives the column from a pixel on halim_column and loads out with halim_comparator and 1 pF, at every corner.
+   * - R4
+     - 0.8 V at the photodiode gives about 0.65 V at the output at gain 1, because both followers have a gain below 1. No gain setting maps 0.8 V to 1 V, and the hold capacitor bound taken at 1 V was too low.
+     - major
+     - The gain-1 span is stated as about 0.65 V, the full 1 V output range is used from gain 2 up, INL is taken over the measured span, and the hold capacitor is sized at both 1 V and the 0.65 V hold-node span.
+     - The channel bench prints span_v and the inl bench prints span_v.
+   * - R5
+     - The CI time did not add up, because 40 mismatch runs of the whole channel took most of it.
+     - minor
+     - Trim and function share one channel bench (41 runs) that starts from a settled bias and uses a 3 us line.
+     - Timed channel runs per corner and a timed whole sign-off run are recorded in the README.
+   * - R6
+     - A 1 us global sample cannot pull a 1 pF hold node from the reset level down to a bright level with a 1 uA load at ss_cold. It ends 10 to 30 mV short (1.5 to 4% INL).
+     - major
+     - The global sh pulse is 3 us, and every bench samples each level over a rewritten reset level.
+     - The inl and droop benches start each level from the reset level. The droop bench prints hold_error_mv, the hold error at the fall of sh, with a recorded run at ss_cold.
+   * - R7
+     - The first trim decision reads a hold node that no frame has written (0 V after power-up), so the output sits at a rail and the MSB is forced. About half of the mismatch samples then end 14 to 15 mV off.
+     - major
+     - The trim starts with a dark frame and one discarded line, and the logic takes no decision on the discarded line.
+     - Channel runs with the hold nodes set by .ic to 0 V and to vdd are recorded with their trim codes. The logic bench that checks the discarded line is not built yet and is listed as pending.
+   * - R8
+     - The stability row took the worst of the four gain settings and missed the reset phase, where the feedback factor is 1 through the reset switch. A 14 kOhm switch puts a pole below the 24 MHz crossover and leaves about 40 degrees.
+     - major
+     - loop.pm_deg is the worst of the four settings and the reset phase. The reset switch is at most 2 kOhm at ss_cold.
+     - The loop bench prints all five margins at every corner.
+   * - R9
+     - The start-up row settled against the run's own final value, so a bias stuck at zero passed. The channel had no real bias, and the named corner crossings were never run.
+     - major
+     - startup compares with a forced-start reference current from the same deck and prints the run length when the reference is never reached. halim_channel contains halim_bias. fs_hot runs at 3.0 V, and sf_cold at 3.6 V with vddl at 1.08 V.
+     - startup row at every corner. The planted fault that removes the start-up device is not built yet and is listed as pending.
+   * - R10
+     - The function rows had no mismatch, so the whole channel was never judged on a pattern readout with fixed-seed mismatch.
+     - major
+     - The function row at every corner takes 8 fixed-seed samples from the same channel runs as the offset row.
+     - function row.
+   * - R11
+     - With only vdd, vss and vmid the smallest MIM gives a 1.5 to 1.8 mV LSB, and the untrimmed offset with the rst feedthrough reached 39 to 41 mV against a range of +/- 31 mV.
+     - major
+     - R1 removes the feedthrough difference. The DAC reaches a 1.2 mV LSB through a series capacitor, has a half-LSB shift and spans +/- 38 mV.
+     - The channel bench prints trim_code and offset_before_mv. The final code must never be 0 or 63 over the samples, and offset_before_mv must stay within 60% of the range.
+   * - P1
+     - The global sample is stored with rs_n high, so the PMOS follower is off. Selecting the row turns it on at 40 uA and its gate couples about 15 fC onto the hold node, lifting it about 15 mV. A reset level rewritten with the row selected gets no lift, so a real frame reads about 15 mV high while trim lines, which read rewritten levels only, cancel it.
+     - major
+     - rs_n is high while sh falls in the rewrite, and the row is reselected before 2.0 us, so both samples see the same turn-on. The offset row reads the first line of a fresh dark frame.
+     - Channel bench timing, offset_mv from the first read of a fresh dark frame.
+   * - P2
+     - With sh low the in-pixel follower has no load, so its output creeps up by kT/q per e-fold of time, and its level when rst falls sets the charge left on the photodiode through the gate overlap. In a 128-row frame the last row rewrites 0.95 ms after the sample but is exposed 5 us after it, which gives about 5 mV of output offset that differs between rows.
+     - major
+     - sh is held high, with the plate at the sampling level, across every falling edge of rst, before the exposure and in the rewrite.
+     - Pixel and channel bench timing. The channel run on a row held for 1 ms is not run yet and is listed as pending.

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+"""Figures of the frame-level testbenches, computed from the samples a deck prints."""
+
+import math
+import os
+import sys
+
+SENTINEL = 1e29           # decks preset every sample to 1e30
+FULL_SCALE_PD = 0.8       # photodiode full scale in V
+GAIN_BAND = (0.70, 1.00)  # readout gain band of the function rows
+
+
+class MeasureError(Exception):
+    pass
+
+
+def parse_raw(text):
+    """Samples from lines 'raw NAME VALUE'; anything else in the log is ignored."""
+    samples = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != "raw":
+            continue
+        if len(words) != 3:
+            raise MeasureError(f"line {number}: cannot read {line!r}")
+        name, value = words[1], words[2]
+        try:
+            value = float(value)
+        except ValueError:
+            raise MeasureError(f"line {number}: {name} is not a number: {value!r}")
+        if not math.isfinite(value) or abs(value) >= SENTINEL:
+            raise MeasureError(f"line {number}: {name} was never measured")
+        if name in samples:
+            raise MeasureError(f"line {number}: {name} printed twice")
+        samples[name] = value
+    return samples
+
+
+def need(samples, *names):
+    missing = [name for name in names if name not in samples]
+    if missing:
+        raise MeasureError("missing samples: " + ", ".join(missing))
+    return [samples[name] for name in names]
+
+
+def worst_gain(gains, band=GAIN_BAND):
+    """The gain farthest from the middle of the band, so either edge counts."""
+    if not gains:
+        raise MeasureError("no readout gain")
+    middle = (band[0] + band[1]) / 2
+    return max(gains, key=lambda gain: abs(gain - middle))
+
+
+# CHANNEL
+
+def channel_figures(samples):
+    vmid, vdd, vddl = need(samples, "vmid_level", "vdd", "vddl")
+    figures = {}
+
+    gains = []
+    for pixel in (0, 1):
+        start, end, out = need(samples, f"pd{pixel}_start", f"pd{pixel}_end", f"out_read{pixel}")
+        swing = start - end
+        if swing <= 0.05:
+            raise MeasureError(f"pixel {pixel} saw no light (swing {swing:.3f} V)")
+        gains.append((vmid - out) / swing)
+        figures[f"gain_pixel{pixel}"] = gains[-1]
+    figures["readout_gain"] = worst_gain(gains)
+
+    out_offset, out_before = need(samples, "out_offset", "out_trim1")
+    figures["offset_mv"] = abs(out_offset - vmid) * 1e3
+    figures["offset_before_mv"] = (out_before - vmid) * 1e3
+
+    levels = need(samples, *(f"trim{bit}_level" for bit in range(6)))
+    (done,) = need(samples, "done_level")
+    if done < vddl / 2:
+        raise MeasureError("the trim search never finished")
+    figures["trim_code"] = sum(1 << bit for bit, level in enumerate(levels) if level > vddl / 2)
+
+    (supply,) = need(samples, "supply_a")
+    figures["supply_ua"] = abs(supply) * 1e6
+
+    col_dark, saturation = need(samples, "col_dark", "col_source_vdsat")
+    figures["column_room_mv"] = (vdd - col_dark - saturation) * 1e3
+
+    start, end, out_read0 = need(samples, "pd0_start", "pd0_end", "out_read0")
+    figures["span_v"] = (out_offset - out_read0) * FULL_SCALE_PD / (start - end)
+    return figures
+
+
+# INL
+
+def inl_figures(samples, rows=9):
+    """Endpoint-line INL of output against photodiode swing, as a share of the span."""
+    swings, outputs = [], []
+    for row in range(rows):
+        start, end, out = need(samples, f"pd{row}_start", f"pd{row}_end", f"out_read{row}")
+        swings.append(start - end)
+        outputs.append(out)
+    order = sorted(range(rows), key=lambda row: swings[row])
+    swings = [swings[row] for row in order]
+    outputs = [outputs[row] for row in order]
+    if swings[-1] - swings[0] < 0.5 * FULL_SCALE_PD:
+        raise MeasureError("the photodiode levels do not cover the range")
+    slope = (outputs[-1] - outputs[0]) / (swings[-1] - swings[0])
+    worst = max(abs(out - (outputs[0] + slope * (swing - swings[0])))
+                for swing, out in zip(swings, outputs))
+    span = abs(outputs[-1] - outputs[0])
+    if span == 0:
+        raise MeasureError("the output does not move")
+    return {"inl_pct": 100 * worst / span,
+            "span_v": abs(slope) * FULL_SCALE_PD}
+
+
+FIGURES = {"channel": channel_figures, "inl": inl_figures}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (1, 2) or argv[0] not in FIGURES:
+        print("usage: halim_measure.py {channel|inl} [RUN_LOG]", file=sys.stderr)
+        return 2
+    path = argv[1] if len(argv) == 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    try:
+        with open(path) as handle:
+            figures = FIGURES[argv[0]](parse_raw(handle.read()))
+    except (OSError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""Clock phases for the frame-level testbenches, written as ngspice PWL sources."""
+
+import argparse
+import sys
+
+EDGE = 2e-9            # every phase edge
+SOURCE_OHMS = 1e3      # phase driver resistance
+US = 1e-6
+
+# FRAME TIMING (offsets in us from the frame start)
+FRAME_RST_HIGH = 0.0
+FRAME_SH_HIGH = 0.3
+FRAME_RST_LOW = 0.8    # exposure starts with sh still high
+FRAME_SH_LOW = 1.1
+FRAME_LIGHT_ON = 1.2
+EXPOSURE = 3.0
+SAMPLE_LENGTH = 3.0    # global sh pulse
+FRAME_LENGTH = FRAME_LIGHT_ON + EXPOSURE + 0.1 + SAMPLE_LENGTH + 0.3
+
+# LINE TIMING (offsets in us from the line start)
+LINE = 3.0
+LINE_PHI_RST_LOW = 0.6
+LINE_PHI_COL_LOW = 0.65
+LINE_DESELECT = 0.7
+LINE_SH_HIGH = 0.8
+LINE_RST_LOW = 0.9
+LINE_SH_LOW = 1.3
+LINE_PLATE_UP = 1.4
+LINE_RST_HIGH = 1.5
+LINE_RESELECT = 1.7
+LINE_PHI_COL_HIGH = 2.0
+LINE_STROBE_HIGH = 2.8
+LINE_STROBE_LOW = 2.9
+LINE_ROW_OFF = 2.95
+LINE_CLOCK_LOW = 1.5   # clk rises at the end of a trim line
+
+
+class Phase:
+    """A piecewise-linear waveform built from level changes."""
+
+    def __init__(self, name, level, kind="v"):
+        self.name = name
+        self.kind = kind
+        self.points = [(0.0, level)]
+
+    @property
+    def level(self):
+        return self.points[-1][1]
+
+    def set(self, time_us, level):
+        time = time_us * US
+        if level == self.level:
+            return
+        if time < self.points[-1][0]:
+            raise ValueError(f"{self.name}: edge at {time_us} us goes back in time")
+        self.points.append((time, self.level))
+        self.points.append((time + EDGE, level))
+
+    def spice(self):
+        pairs = " ".join(f"{time:.9g} {level}" for time, level in self.points)
+        if self.kind == "i":
+            return f"Ilight_{self.name} {self.name} 0 PWL({pairs})"  # photocurrent
+        return (f"V{self.name} {self.name}_drive 0 PWL({pairs})\n"
+                f"R{self.name} {self.name}_drive {self.name} {SOURCE_OHMS:g}")
+
+
+class Timeline:
+    def __init__(self, rows):
+        self.rows = rows
+        self.phases = {}
+        for row in range(rows):
+            self.add(f"rst{row}", "{vdd}")
+            self.add(f"sh{row}", 0)
+            self.add(f"plate{row}", "{vplate}")
+            self.add(f"rs{row}_n", "{vdd}")
+            self.add(f"pd{row}", 0, kind="i")
+        for name in ("phi_rst", "phi_col", "strobe"):
+            self.add(name, 0)
+        self.add("clk", 0)
+        self.add("rst_n", "{vddl}")
+        self.marks = []
+
+    def add(self, name, level, kind="v"):
+        self.phases[name] = Phase(name, level, kind)
+
+    def __getitem__(self, name):
+        return self.phases[name]
+
+    def mark(self, name, time_us):
+        self.marks.append((name, time_us))
+
+    def frame(self, label, start, currents):
+        """Global reset, exposure and sample of every row."""
+        for row in range(self.rows):
+            self[f"rst{row}"].set(start + FRAME_RST_HIGH, "{vdd}")
+            self[f"plate{row}"].set(start + FRAME_RST_HIGH, 0)
+            self[f"sh{row}"].set(start + FRAME_SH_HIGH, "{vdd}")
+            self[f"rst{row}"].set(start + FRAME_RST_LOW, 0)
+            self[f"sh{row}"].set(start + FRAME_SH_LOW, 0)
+        light_on = start + FRAME_LIGHT_ON
+        light_off = light_on + EXPOSURE
+        for row, current in enumerate(currents):
+            if current:
+                self[f"pd{row}"].set(light_on, current)
+                self[f"pd{row}"].set(light_off, 0)
+        sample = light_off + 0.1
+        for row in range(self.rows):
+            self[f"sh{row}"].set(sample, "{vdd}")
+            self[f"sh{row}"].set(sample + SAMPLE_LENGTH, 0)
+            self[f"plate{row}"].set(sample + SAMPLE_LENGTH + 0.1, "{vplate}")
+            self[f"rst{row}"].set(sample + SAMPLE_LENGTH + 0.2, "{vdd}")
+        self.mark(f"{label}_exposure_start", start + FRAME_LIGHT_ON - 0.05)
+        self.mark(f"{label}_exposure_end", sample - 0.05)
+        self.mark(f"{label}_sample_end", sample + SAMPLE_LENGTH)
+        return start + FRAME_LENGTH
+
+    def line(self, label, start, row, clocked=False):
+        """One double-sampled read of a row, rewriting its reset level."""
+        select = self[f"rs{row}_n"]
+        select.set(start, 0)
+        self["phi_col"].set(start, "{vdd}")
+        self["phi_rst"].set(start, "{vdd}")
+        self["phi_rst"].set(start + LINE_PHI_RST_LOW, 0)
+        self["phi_col"].set(start + LINE_PHI_COL_LOW, 0)
+        select.set(start + LINE_DESELECT, "{vdd}")
+        self[f"plate{row}"].set(start + LINE_DESELECT, 0)
+        self[f"sh{row}"].set(start + LINE_SH_HIGH, "{vdd}")
+        self[f"rst{row}"].set(start + LINE_RST_LOW, 0)
+        self[f"sh{row}"].set(start + LINE_SH_LOW, 0)
+        self[f"plate{row}"].set(start + LINE_PLATE_UP, "{vplate}")
+        self[f"rst{row}"].set(start + LINE_RST_HIGH, "{vdd}")
+        select.set(start + LINE_RESELECT, 0)
+        self["phi_col"].set(start + LINE_PHI_COL_HIGH, "{vdd}")
+        self["strobe"].set(start + LINE_STROBE_HIGH, "{vdd}")
+        self["strobe"].set(start + LINE_STROBE_LOW, 0)
+        select.set(start + LINE_ROW_OFF, "{vdd}")
+        if clocked:
+            self["clk"].set(start + LINE_CLOCK_LOW, 0)
+            self["clk"].set(start + LINE, "{vddl}")
+        self.mark(f"{label}_start", start)
+        self.mark(f"{label}_signal", start + LINE_PHI_COL_LOW - 0.05)
+        self.mark(f"{label}_reset", start + LINE_PHI_COL_HIGH - 0.05)
+        self.mark(f"{label}_output", start + LINE_STROBE_HIGH - 0.05)
+        self.mark(f"{label}_end", start + LINE)
+        return start + LINE
+
+    def spice(self, header):
+        lines = [f"* {header}"]
+        lines += [phase.spice() for phase in self.phases.values()]
+        for name, time_us in self.marks:
+            lines.append(f".param t_{name} = {time_us * US:.9g}")
+            lines.append(f".csparam t_{name} = {{t_{name}}}")
+        return "\n".join(lines) + "\n"
+
+
+# SCENARIOS
+
+def channel(light):
+    """Power-up trim, a fresh dark frame for the offset, a lit two-pixel frame."""
+    timeline = Timeline(rows=2)
+    timeline["rst_n"].set(0.1, 0)
+    timeline["rst_n"].set(0.6, "{vddl}")
+    time = timeline.frame("dark", 1.0, [0, 0])
+    time = timeline.line("discard", time, 0, clocked=True)
+    for decision in range(1, 7):
+        time = timeline.line(f"trim{decision}", time, 0, clocked=True)
+    time = timeline.frame("fresh", time, [0, 0])
+    time = timeline.line("offset", time, 0)
+    time = timeline.frame("lit", time, light)
+    time = timeline.line("read0", time, 0)
+    time = timeline.line("read1", time, 1)
+    return timeline, time
+
+
+def inl(light):
+    """One frame of nine pixels read in nine lines."""
+    timeline = Timeline(rows=len(light))
+    time = timeline.frame("lit", 0.5, light)
+    for row in range(len(light)):
+        time = timeline.line(f"read{row}", time, row)
+    return timeline, time
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("scenario", choices=("channel", "inl"))
+    parser.add_argument("--light", type=float, nargs="+", required=True,
+                        help="photocurrent of each row in A")
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+    scenario = {"channel": channel, "inl": inl}[args.scenario]
+    timeline, stop = scenario(args.light)
+    header = (f"Generated by scripts/phases.py {args.scenario} --light "
+              + " ".join(f"{current:g}" for current in args.light)
+              + "; do not edit")
+    text = (timeline.spice(header) + f".param t_stop = {stop * US:.9g}\n"
+            + ".csparam t_stop = {t_stop}\n")
+    with open(args.output, "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

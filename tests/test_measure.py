@@ -1,0 +1,151 @@
+import math
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+
+import halim_measure as measure  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def read_case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+# RAW SAMPLES
+
+def test_parse_ignores_other_lines():
+    samples = measure.parse_raw("Circuit: x\nraw a 1.5\nnoise = 3\n")
+    assert samples == {"a": 1.5}
+
+
+@pytest.mark.parametrize("text", [
+    "raw a 1.5 V",
+    "raw a",
+    "raw a one",
+    "raw a 1e30",
+    "raw a nan",
+    "raw a 1\nraw a 2",
+])
+def test_parse_refuses_bad_samples(text):
+    with pytest.raises(measure.MeasureError):
+        measure.parse_raw(text)
+
+
+# WORST GAIN
+
+@pytest.mark.parametrize("gains, worst", [
+    ([0.60, 0.90], 0.60),
+    ([0.90, 0.60], 0.60),
+    ([0.84, 1.05], 1.05),
+    ([1.05, 0.84], 1.05),
+])
+def test_worst_gain_either_order(gains, worst):
+    assert measure.worst_gain(gains) == worst
+
+
+# CHANNEL
+
+def test_channel_known_answer():
+    figures = measure.channel_figures(measure.parse_raw(read_case("channel_run.log")))
+    assert figures["gain_pixel0"] == pytest.approx((1.8 - 1.1521) / 0.8)
+    assert figures["gain_pixel1"] == pytest.approx((1.8 - 1.4771) / 0.4)
+    assert figures["readout_gain"] == pytest.approx(0.80725, abs=1e-6)
+    assert figures["offset_mv"] == pytest.approx(2.1, abs=1e-6)
+    assert figures["offset_before_mv"] == pytest.approx(12.3, abs=1e-6)
+    assert figures["trim_code"] == 33
+    assert figures["supply_ua"] == pytest.approx(240.0)
+    assert figures["column_room_mv"] == pytest.approx(600.0)
+    assert figures["span_v"] == pytest.approx(0.65)
+
+
+def test_channel_offset_sign_follows_output():
+    samples = measure.parse_raw(read_case("channel_run.log"))
+    samples["out_trim1"] = 1.7877
+    assert measure.channel_figures(samples)["offset_before_mv"] == pytest.approx(-12.3, abs=1e-6)
+    samples["out_offset"] = 1.7979
+    assert measure.channel_figures(samples)["offset_mv"] == pytest.approx(2.1, abs=1e-6)
+
+
+def test_channel_refuses_failed_meas():
+    with pytest.raises(measure.MeasureError):
+        measure.channel_figures(measure.parse_raw(read_case("channel_failed_meas.log")))
+
+
+def test_channel_refuses_garbled_log():
+    with pytest.raises(measure.MeasureError):
+        measure.parse_raw(read_case("channel_garbled.log"))
+
+
+def test_channel_refuses_missing_sample():
+    samples = measure.parse_raw(read_case("channel_run.log"))
+    del samples["out_read1"]
+    with pytest.raises(measure.MeasureError):
+        measure.channel_figures(samples)
+
+
+def test_channel_refuses_unfinished_trim():
+    samples = measure.parse_raw(read_case("channel_run.log"))
+    samples["done_level"] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.channel_figures(samples)
+
+
+def test_channel_refuses_dark_pattern():
+    samples = measure.parse_raw(read_case("channel_run.log"))
+    samples["pd1_end"] = samples["pd1_start"]
+    with pytest.raises(measure.MeasureError):
+        measure.channel_figures(samples)
+
+
+# INL
+
+def inl_samples(outputs, swings):
+    samples = {}
+    for row, (out, swing) in enumerate(zip(outputs, swings)):
+        samples[f"pd{row}_start"] = 1.8
+        samples[f"pd{row}_end"] = 1.8 - swing
+        samples[f"out_read{row}"] = out
+    return samples
+
+
+def test_inl_straight_line_is_zero():
+    swings = [0.1 * row for row in range(9)]
+    outputs = [1.8 - 0.8125 * swing for swing in swings]
+    figures = measure.inl_figures(inl_samples(outputs, swings))
+    assert figures["inl_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["span_v"] == pytest.approx(0.65)
+
+
+def test_inl_known_bump_in_any_row_order():
+    swings = [0.1 * row for row in range(9)]
+    outputs = [1.8 - 0.8125 * swing for swing in swings]
+    outputs[4] -= 0.0065
+    expected = 100 * 0.0065 / 0.65
+    forward = measure.inl_figures(inl_samples(outputs, swings))
+    backward = measure.inl_figures(inl_samples(outputs[::-1], swings[::-1]))
+    assert forward["inl_pct"] == pytest.approx(expected)
+    assert backward["inl_pct"] == pytest.approx(expected)
+
+
+def test_inl_refuses_short_range():
+    swings = [0.02 * row for row in range(9)]
+    outputs = [1.8 - swing for swing in swings]
+    with pytest.raises(measure.MeasureError):
+        measure.inl_figures(inl_samples(outputs, swings))
+
+
+def test_main_fails_on_missing_log(tmp_path):
+    assert measure.main(["channel", str(tmp_path / "run.log")]) == 1
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    assert measure.main(["channel", os.path.join(CASES, "channel_run.log")]) == 0
+    printed = capsys.readouterr().out
+    assert "readout_gain = 0.80725" in printed
+    assert not math.isnan(float(printed.split("trim_code = ")[1].split()[0]))
