@@ -47,6 +47,7 @@ Rgsel0 gsel0_drive gsel0 1k
 .control
 set num_threads=1
 save out vmid pd0 pd1 col cmp done trim0 trim1 trim2 trim3 trim4 trim5 vdd#branch vddl#branch
+save @n.xchannel.xamp.xmcol.nsg13_hv_pmos[vdss]
 tran 2n $&t_stop 0 20n
 
 * SAMPLES
@@ -121,6 +122,10 @@ echo "raw trim5_level $&trim5_level"
 let done_level = 1e30
 meas tran done_level find v(done) at=$&t_offset_output
 echo "raw done_level $&done_level"
+let column_source_vdsat = @n.xchannel.xamp.xmcol.nsg13_hv_pmos[vdss]
+let col_source_vdsat = 1e30
+meas tran col_source_vdsat find column_source_vdsat at=$&t_offset_reset
+echo "raw col_source_vdsat $&col_source_vdsat"
 let supply_a = 1e30
 let current = -(vdd#branch + vddl#branch)
 meas tran supply_a avg current from=$&t_offset_start to=$&t_offset_end

@@ -112,13 +112,43 @@ def inl_figures(samples, rows=9):
             "span_v": abs(slope) * FULL_SCALE_PD}
 
 
-FIGURES = {"channel": channel_figures, "inl": inl_figures}
+# NOISE
+
+BOLTZMANN = 1.380649e-23
+
+
+def noise_figures(samples):
+    """Photodiode-referred noise: two hard resets plus the three sampled phases."""
+    temp_c, capacitance = need(samples, "temp_c", "pd_capacitance")
+    follower, column, amplify = need(samples, "follower_gain", "column_gain", "amplify_gain")
+    sample_rms, column_rms, amplify_rms = need(samples, "sample_rms", "column_rms", "amplify_rms")
+    if not 5e-15 < capacitance < 500e-15:
+        raise MeasureError(f"photodiode capacitance {capacitance:.3g} F is not credible")
+    for name, gain in (("follower", follower), ("column", column), ("amplify", amplify)):
+        if not 0.2 < gain < 2.0:
+            raise MeasureError(f"{name} gain {gain:.3g} is not credible")
+    kelvin = temp_c + 273.15
+    if kelvin <= 0:
+        raise MeasureError("temperature below absolute zero")
+    variances = {
+        "reset": 2 * BOLTZMANN * kelvin / capacitance,
+        "hold": 2 * (sample_rms / follower) ** 2,
+        "column": (column_rms / (follower * column)) ** 2,
+        "amplifier": (amplify_rms / (follower * amplify)) ** 2,
+    }
+    figures = {"pd_rms_mv": math.sqrt(sum(variances.values())) * 1e3}
+    for name, variance in variances.items():
+        figures[f"{name}_uv"] = math.sqrt(variance) * 1e6
+    return figures
+
+
+FIGURES = {"channel": channel_figures, "inl": inl_figures, "noise": noise_figures}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) not in (1, 2) or argv[0] not in FIGURES:
-        print("usage: halim_measure.py {channel|inl} [RUN_LOG]", file=sys.stderr)
+        print("usage: halim_measure.py {channel|inl|noise} [RUN_LOG]", file=sys.stderr)
         return 2
     path = argv[1] if len(argv) == 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:

@@ -149,3 +149,45 @@ def test_main_prints_figures(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "readout_gain = 0.80725" in printed
     assert not math.isnan(float(printed.split("trim_code = ")[1].split()[0]))
+
+
+# NOISE
+
+def noise_samples(**changes):
+    samples = {"temp_c": 70.0, "pd_capacitance": 25e-15, "follower_gain": 0.8,
+               "column_gain": 0.9, "amplify_gain": 0.9,
+               "sample_rms": 0.0, "column_rms": 0.0, "amplify_rms": 0.0}
+    samples.update(changes)
+    return samples
+
+
+def test_noise_two_hard_resets_of_25_ff_at_70_c():
+    figures = measure.noise_figures(noise_samples())
+    assert figures["pd_rms_mv"] == pytest.approx(0.6156, abs=2e-4)
+
+
+def test_noise_phases_are_referred_through_their_gains():
+    figures = measure.noise_figures(noise_samples(temp_c=-273.15 + 1e-9, sample_rms=80e-6))
+    assert figures["hold_uv"] == pytest.approx(math.sqrt(2) * 100.0)
+    figures = measure.noise_figures(noise_samples(temp_c=-273.15 + 1e-9, column_rms=72e-6))
+    assert figures["column_uv"] == pytest.approx(100.0)
+    figures = measure.noise_figures(noise_samples(temp_c=-273.15 + 1e-9, amplify_rms=36e-6))
+    assert figures["amplifier_uv"] == pytest.approx(50.0)
+    assert figures["pd_rms_mv"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("changes", [
+    {"pd_capacitance": 25e-12},
+    {"follower_gain": 0.0},
+    {"amplify_gain": 40.0},
+])
+def test_noise_refuses_implausible_inputs(changes):
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figures(noise_samples(**changes))
+
+
+def test_noise_refuses_missing_phase():
+    samples = noise_samples()
+    del samples["column_rms"]
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figures(samples)
