@@ -3,6 +3,10 @@ HALIM pixel hold droop, hold error and levels
 .include ../spice/halim_column.spice
 .include lib/photodiode.spice
 
+* The hold and PMOS follower source nodes move on femtoampere currents, so the
+* default 1 pS gmin and 1 pA abstol would swamp the leakage being measured.
+.option gmin=1e-18 abstol=1e-15
+
 .param iph_mid=1.28n iph_full=2.65n stop=12u
 
 * SUPPLIES AND REFERENCES
