@@ -22,20 +22,36 @@ XMbp vbp vbp vdd vdd sg13_hv_pmos w=8u l=2u
 
 * CLOCKS
 Vrst rst_source 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 16u 0 16.002u {vdd})
-Rrst rst_source rst 1k
 Vsh sh_source 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.5u {vdd} 2.502u 0 12u 0 12.002u {vdd} 15u {vdd} 15.002u 0)
-Rsh sh_source sh 1k
 Vboost boost_source 0 pwl(0 0 2.6u 0 2.602u 0.4 11.8u 0.4 11.802u 0 15.5u 0 15.502u 0.4)
 Rboost boost_source plate_boost 1k
 Vflat flat_source 0 0
 Rflat flat_source plate_flat 1k
 
-* The reference pixel keeps sh high for 28 us after the exposure and holds rst
-* low until then, so its hold node gives the settled level for the same exposure.
+* The reference pixel repeats the full-scale pixel up to the global sample, then
+* keeps sh high for 28 us with rst low, so its hold node gives the settled level
+* for the same photodiode voltage.
 Vrstref rstref_source 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 41u 0 41.002u {vdd})
-Rrstref rstref_source rst_reference 1k
 Vshref shref_source 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.5u {vdd} 2.502u 0 12u 0 12.002u {vdd} 40u {vdd} 40.002u 0)
-Rshref shref_source sh_reference 1k
+Vplateref plateref_source 0 pwl(0 0 2.6u 0 2.602u 0.4 11.8u 0.4 11.802u 0)
+Rplateref plateref_source plate_reference 1k
+
+* Each pixel has its own source resistance on rst and sh, so that the reference
+* pixel sees exactly the same edges as the full-scale pixel.
+Rrst_dark rst_source rst_dark 1k
+Rsh_dark sh_source sh_dark 1k
+Rrst_mid rst_source rst_mid 1k
+Rsh_mid sh_source sh_mid 1k
+Rrst_full rst_source rst_full 1k
+Rsh_full sh_source sh_full 1k
+Rrst_flat_dark rst_source rst_flat_dark 1k
+Rsh_flat_dark sh_source sh_flat_dark 1k
+Rrst_flat_mid rst_source rst_flat_mid 1k
+Rsh_flat_mid sh_source sh_flat_mid 1k
+Rrst_flat_full rst_source rst_flat_full 1k
+Rsh_flat_full sh_source sh_flat_full 1k
+Rrst_reference rstref_source rst_reference 1k
+Rsh_reference shref_source sh_reference 1k
 
 * ROW SELECTS
 * Every row is read once after the first reset sample, as in the previous
@@ -44,6 +60,8 @@ Vrsdark rsdark_source 0 pwl(0 {vdd} 2.7u {vdd} 2.702u 0 4.2u 0 4.202u {vdd} 1022
 Rrsdark rsdark_source rs_dark_n 1k
 Vrsfull rsfull_source 0 pwl(0 {vdd} 4.3u {vdd} 4.302u 0 5.8u 0 5.802u {vdd} 1026u {vdd} 1026.002u 0 1029u 0 1029.002u {vdd})
 Rrsfull rsfull_source rs_full_n 1k
+Vrsref rsref_source 0 pwl(0 {vdd} 4.3u {vdd} 4.302u 0 5.8u 0 5.802u {vdd})
+Rrsref rsref_source rs_reference_n 1k
 Vrsother rsother_source 0 pwl(0 {vdd} 2.7u {vdd} 2.702u 0 5.8u 0 5.802u {vdd})
 Rrsother rsother_source rs_other_n 1k
 
@@ -58,23 +76,23 @@ XMsource_reference col_reference vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=4
 
 * BOOSTED PIXELS
 Xdiode_dark pd_dark 0 halim_photodiode iph=0 stop={stop}
-Xdark vdd 0 pd_dark vrst rst sh plate_boost rs_dark_n col vbn halim_pixel
+Xdark vdd 0 pd_dark vrst rst_dark sh_dark plate_boost rs_dark_n col vbn halim_pixel
 Xdiode_mid pd_mid 0 halim_photodiode iph={iph_mid} stop={stop}
-Xmid vdd 0 pd_mid vrst rst sh plate_boost rs_other_n col_mid vbn halim_pixel
+Xmid vdd 0 pd_mid vrst rst_mid sh_mid plate_boost rs_other_n col_mid vbn halim_pixel
 Xdiode_full pd_full 0 halim_photodiode iph={iph_full} stop={stop}
-Xfull vdd 0 pd_full vrst rst sh plate_boost rs_full_n col vbn halim_pixel
+Xfull vdd 0 pd_full vrst rst_full sh_full plate_boost rs_full_n col vbn halim_pixel
 
 * PIXELS WITHOUT BOOST
 Xdiode_flat_dark pd_flat_dark 0 halim_photodiode iph=0 stop={stop}
-Xflat_dark vdd 0 pd_flat_dark vrst rst sh plate_flat rs_other_n col_flat_dark vbn halim_pixel
+Xflat_dark vdd 0 pd_flat_dark vrst rst_flat_dark sh_flat_dark plate_flat rs_other_n col_flat_dark vbn halim_pixel
 Xdiode_flat_mid pd_flat_mid 0 halim_photodiode iph={iph_mid} stop={stop}
-Xflat_mid vdd 0 pd_flat_mid vrst rst sh plate_flat rs_other_n col_flat_mid vbn halim_pixel
+Xflat_mid vdd 0 pd_flat_mid vrst rst_flat_mid sh_flat_mid plate_flat rs_other_n col_flat_mid vbn halim_pixel
 Xdiode_flat_full pd_flat_full 0 halim_photodiode iph={iph_full} stop={stop}
-Xflat_full vdd 0 pd_flat_full vrst rst sh plate_flat rs_other_n col_flat_full vbn halim_pixel
+Xflat_full vdd 0 pd_flat_full vrst rst_flat_full sh_flat_full plate_flat rs_other_n col_flat_full vbn halim_pixel
 
 * REFERENCE PIXEL
 Xdiode_reference pd_reference 0 halim_photodiode iph={iph_full} stop={stop}
-Xreference vdd 0 pd_reference vrst rst_reference sh_reference plate_flat rs_other_n col_reference vbn halim_pixel
+Xreference vdd 0 pd_reference vrst rst_reference sh_reference plate_reference rs_reference_n col_reference vbn halim_pixel
 
 .control
 set num_threads=1
