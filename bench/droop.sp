@@ -99,10 +99,11 @@ set num_threads=1
 save v(vrst) v(pd_full) v(pd_mid) v(pd_reference) v(col) v(xdark.hold) v(xmid.hold) v(xfull.hold)
 + v(xflat_dark.hold) v(xflat_mid.hold) v(xflat_full.hold) v(xreference.hold)
 + v(xdark.follow) v(xfull.follow) v(xdark.pfollow) v(xfull.pfollow)
+* A 0.5 us step limit keeps the 1 ms hold cheap. A 0.1 us limit moved the hold
+* nodes by less than 10 uV.
 tran 10n 1030u 0 0.5u
 
 * SENTINELS
-let failed = 0
 let start_dark = 1e30
 let start_mid = 1e30
 let start_full = 1e30
@@ -160,7 +161,7 @@ meas tran pfollow_dark find v(xdark.pfollow) at=1025u
 meas tran gate_dark find v(xdark.hold) at=1025u
 meas tran col_full find v(col) at=1029u
 
-let values = vector(25)
+let values = vector(24)
 let values[0] = start_dark
 let values[1] = start_mid
 let values[2] = start_full
@@ -185,7 +186,6 @@ let values[20] = col_dark
 let values[21] = col_full
 let values[22] = pfollow_dark
 let values[23] = gate_dark
-let values[24] = 0
 if vecmax(abs(values)) > 1e29
   echo "error: a measurement failed"
   quit 1
