@@ -1,0 +1,111 @@
+Charge amplifier loop gain at the four gain settings and in reset
+
+* The loop is never opened. An AC source on vmid drives the non-inverting input,
+* and the return ratio is read as T = v(sum) / (v(vmid) - v(sum)), which is
+* Middlebrook's voltage injection placed at the OTA's own input. A 1 TH inductor
+* from out to sum holds the DC point while phi_rst is low and is open at every
+* frequency of interest.
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vmid_src vmid_in 0 dc 1.8 ac 1
+rmid vmid_in vmid 100
+
+* BIAS
+xbias vdd 0 vbn vbp vbnc vbpc halim_bias
+xcw_vbn vbn 0 cparasitic c=50f
+xcw_vbp vbp 0 cparasitic c=50f
+
+* PHASES AND GAIN PINS
+* Each level is 0 or 1 and scales vdd.
+.param reset_level=0 sel0=1 sel1=1 sel2=1
+vphi_rst phi_rst_in 0 {reset_level*vdd}
+rphi_rst phi_rst_in phi_rst 1k
+vphi_col phi_col_in 0 {vdd}
+rphi_col phi_col_in phi_col 1k
+vg0 g0_in 0 {sel0*vdd}
+rg0 g0_in gsel0 1k
+vg1 g1_in 0 {sel1*vdd}
+rg1 g1_in gsel1 1k
+vg2 g2_in 0 {sel2*vdd}
+rg2 g2_in gsel2 1k
+
+* COLUMN STAND-IN
+* A pixel follower in readout, modelled by its output resistance (1/gm at 40 uA)
+* and the column wire capacitance.
+vpix pix 0 2.2
+rpix pix col 3k
+xccol col 0 cparasitic c=1.2p
+
+* DEVICE UNDER TEST
+xamp vdd 0 col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc halim_cdsamp
+ldc out sum 1e12
+
+* LOADS
+xcadc out 0 cap_cmim w=25.82u l=25.82u
+xccmp out 0 cparasitic c=0.3p
+xcw_out out 0 cparasitic c=0.15p
+xctrim sum 0 cparasitic c=0.13p
+
+.control
+set num_threads=1
+setplot const
+let margins = vector(5)
+let ugf_hz = -1
+let open_gain = -1
+let index = 0
+
+* GAIN SETTINGS THEN RESET (gain 0)
+* gsel 111, 011, 001, 000 give gains 1, 2, 4, 8. The reset phase is run at
+* gain 8, where the least feedback capacitance bypasses the reset switch.
+foreach gain 1 2 4 8 0
+  if $gain = 2
+    alterparam sel2=0
+  end
+  if $gain = 4
+    alterparam sel1=0
+  end
+  if $gain = 8
+    alterparam sel0=0
+  end
+  if $gain = 0
+    alterparam reset_level=1
+  end
+  reset
+  ac dec 40 10 1g
+
+  let loopgain = v(sum) / (v(vmid) - v(sum))
+  let magnitude = mag(loopgain)
+  let phase = 180 / pi * cph(loopgain)
+  let crossing = -1
+  let crossing_phase = 0
+  meas ac crossing when magnitude=1 fall=1
+  meas ac crossing_phase find phase at=crossing
+  if crossing > 0
+    let margins[index] = 180 + crossing_phase
+  else
+    echo "error: loop gain never crosses unity at gain $gain (0 is reset)"
+    let margins[index] = -999
+  end
+
+  if $gain = 4
+    let ugf_hz = crossing
+    let amplifier = mag(v(out) / (v(vmid) - v(sum)))
+    let open_gain = 20 * log10(amplifier[0])
+  end
+  let index = index + 1
+end
+
+* FIGURES
+let pm_g1_deg = margins[0]
+let pm_g2_deg = margins[1]
+let pm_g4_deg = margins[2]
+let pm_g8_deg = margins[3]
+let pm_rst_deg = margins[4]
+let pm_deg = vecmin(margins)
+let ugf_mhz = ugf_hz / 1e6
+let dc_gain_db = open_gain
+print pm_g1_deg pm_g2_deg pm_g4_deg pm_g8_deg pm_rst_deg pm_deg
+print ugf_mhz dc_gain_db
+.endc
+.end
