@@ -31,13 +31,14 @@ xmslow_p dslow_p vbp_slow vdd_slow vdd_slow sg13_hv_pmos w=8u l=2u
 vmslow_p dslow_p 0 1.5
 
 * BIAS LINE LOADS
-* Gate and wire capacitance of the charge amplifier's mirrors on each line.
+* Gate capacitance of the charge amplifier's mirrors. The PMOS gates load vbp
+* against their own sources, so that load returns to the ramped supply.
 xcl_ref_n vbn_ref 0 cparasitic c=0.4p
-xcl_ref_p vbp_ref 0 cparasitic c=0.6p
+xcl_ref_p vbp_ref vdd_ref cparasitic c=0.6p
 xcl_fast_n vbn_fast 0 cparasitic c=0.4p
-xcl_fast_p vbp_fast 0 cparasitic c=0.6p
+xcl_fast_p vbp_fast vdd_fast cparasitic c=0.6p
 xcl_slow_n vbn_slow 0 cparasitic c=0.4p
-xcl_slow_p vbp_slow 0 cparasitic c=0.6p
+xcl_slow_p vbp_slow vdd_slow cparasitic c=0.6p
 
 .control
 set num_threads=1

@@ -65,21 +65,21 @@ xmg4_tp top4 gsel2 vmid vdd sg13_hv_pmos w=1u l=0.45u
 xmg4_bp bot4 gsel2 vmid vdd sg13_hv_pmos w=1u l=0.45u
 
 * RESET SWITCH
-xmrst_p sum phi_rst_n out vdd sg13_hv_pmos w=6u l=0.45u          ; 2 kOhm or less at ss_cold with the NMOS half
-xmrst_n sum phi_rst out vss sg13_hv_nmos w=3u l=0.45u
+xmrst_p sum phi_rst_n out vdd sg13_hv_pmos w=12u l=0.45u         ; well under 2 kOhm at ss_cold, keeps the reset-phase margin
+xmrst_n sum phi_rst out vss sg13_hv_nmos w=6u l=0.45u
 
 * OTA
-xmtail tail vbn vss vss sg13_hv_nmos w=16u l=2u ng=8            ; 8 x the vbn reference, 80 uA
-xmin_p fold_left vmid tail vss sg13_hv_nmos w=120u l=0.6u ng=12 ; near weak inversion for gm of 0.7 mS at 40 uA
+xmtail tail vbn vss vss sg13_hv_nmos w=24u l=2u ng=12           ; 12 x the vbn reference, 120 uA
+xmin_p fold_left vmid tail vss sg13_hv_nmos w=120u l=0.6u ng=12 ; near weak inversion, gm about 1.2 mS at 60 uA
 xmin_n fold_right sum tail vss sg13_hv_nmos w=120u l=0.6u ng=12
-xmtop_l fold_left vbp vdd vdd sg13_hv_pmos w=64u l=2u ng=8      ; 8 x the vbp reference, 80 uA
-xmtop_r fold_right vbp vdd vdd sg13_hv_pmos w=64u l=2u ng=8
+xmtop_l fold_left vbp vdd vdd sg13_hv_pmos w=72u l=2u ng=9      ; 9 x the vbp reference, 90 uA, leaves 30 uA per branch
+xmtop_r fold_right vbp vdd vdd sg13_hv_pmos w=72u l=2u ng=9
 xmpc_l mirror vbpc fold_left vdd sg13_hv_pmos w=20u l=1u ng=2
 xmpc_r out vbpc fold_right vdd sg13_hv_pmos w=20u l=1u ng=2
 xmnc_l mirror vbnc sink_left vss sg13_hv_nmos w=20u l=1u ng=2
 xmnc_r out vbnc sink_right vss sg13_hv_nmos w=20u l=1u ng=2
-xmsink_l sink_left mirror vss vss sg13_hv_nmos w=40u l=2u ng=4   ; low Vov leaves out room down to 0.8 V
-xmsink_r sink_right mirror vss vss sg13_hv_nmos w=40u l=2u ng=4
+xmsink_l sink_left mirror vss vss sg13_hv_nmos w=20u l=1u ng=2   ; low Vov for room at 0.8 V, short for a high mirror pole
+xmsink_r sink_right mirror vss vss sg13_hv_nmos w=20u l=1u ng=2
 
 * CASCODE DECOUPLING
 xcdec_n vbnc vss cap_cmim w=14u l=14u
