@@ -10,7 +10,7 @@ In the reset phase beta is 1, so the crossover sits near 45 MHz. Two poles lie c
 
 ## Fix
 
-- The mirror sinks were changed to w=20u l=1u, which keeps their W/L and output room but moves the mirror pole up by about four.
+- The mirror sinks were changed to w=20u l=1u, which keeps their W/L and output room and cuts the gate area on the mirror node by four.
 - The reset transmission gate was made twice as wide (PMOS 12 um, NMOS 6 um). Its resistance at sum = out = 1.8 V is 952 Ohm at ss_cold and 381 to 801 Ohm at the other corners.
 
 The reset-phase margin is now 72.4 degrees at ff_hot and at least 73 degrees elsewhere, and the open-loop gain stays near 84 dB (79 dB at fs_hot).
