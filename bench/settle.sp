@@ -1,0 +1,107 @@
+Charge amplifier settling for a 1 V output step at gain 4
+
+.include ../spice/halim_column.spice
+
+* The pixel samples a photodiode level of pd_level before the line and holds it
+* with the plate at its readout level plate_low. The plate step to plate_high in
+* the line moves the column by about 0.25 V and the output by about 1 V at gain 4.
+.param pd_level=1.36 plate_low=0.3 plate_high=0.57 t0=0.2u
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vmid_src vmid_in 0 1.8
+rmid vmid_in vmid 100
+
+* BIAS
+xbias vdd 0 vbn vbp vbnc vbpc halim_bias
+
+* LINE TIMING
+* rs_n low at 0, phi_col and phi_rst high at 0, phi_rst low at 0.6, phi_col low
+* at 0.65, plate step at 1.0, phi_col high at 2.0, rs_n high at 3.0 (us after t0)
+vrs rs_in 0 pwl(0 {vdd} {t0} {vdd} {t0+2n} 0 {t0+3u} 0 {t0+3u+2n} {vdd})
+rrs rs_in rs_n 1k
+vphi_col col_ph_in 0 pwl(0 0 {t0} 0 {t0+2n} {vdd} {t0+0.65u} {vdd} {t0+0.65u+2n} 0 {t0+2u} 0 {t0+2u+2n} {vdd})
+rphi_col col_ph_in phi_col 1k
+vphi_rst rst_ph_in 0 pwl(0 0 {t0} 0 {t0+2n} {vdd} {t0+0.6u} {vdd} {t0+0.6u+2n} 0)
+rphi_rst rst_ph_in phi_rst 1k
+
+* SAMPLE BEFORE THE LINE
+* sh is high at the operating point, falls at 50 ns with the plate at the sampling
+* level, and the plate then rises to its readout level.
+vsh sh_in 0 pwl(0 {vdd} 50n {vdd} 52n 0)
+rsh sh_in sh 1k
+vplate plate_in 0 pwl(0 0 0.1u 0 0.102u {plate_low} {t0+1u} {plate_low} {t0+1u+2n} {plate_high})
+rplate plate_in plate 1k
+vrst_pix rst_pix_in 0 0
+rrst_pix rst_pix_in rst 1k
+
+* PHOTODIODE STAND-IN
+vpd pd_in 0 {pd_level}
+rpd pd_in pd 1k
+xcpd pd 0 cparasitic c=25f
+
+* GAIN 4
+vg0 g0_in 0 {vdd}
+rg0 g0_in gsel0 1k
+vg1 g1_in 0 0
+rg1 g1_in gsel1 1k
+vg2 g2_in 0 0
+rg2 g2_in gsel2 1k
+
+* PIXEL, COLUMN AND CHARGE AMPLIFIER
+xpixel vdd 0 pd vmid rst sh plate rs_n col vbn halim_pixel
+xcolumn col vdd 0 halim_column
+xamp vdd 0 col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc halim_cdsamp
+
+* LOADS
+* The comparator input is a 0.3 pF stand-in and the trim DAC a 0.13 pF stand-in.
+xcadc out 0 cap_cmim w=25.82u l=25.82u
+xccmp out 0 cparasitic c=0.3p
+xcw_out out 0 cparasitic c=0.15p
+xctrim sum 0 cparasitic c=0.13p
+
+.control
+set num_threads=1
+save v(out) v(col) v(phi_col) v(sum)
+tran 0.5n 3.2u 0 1n
+
+* LEVELS
+let col_before = 1e30
+let out_before = 1e30
+let col_after = 1e30
+let out_after = 1e30
+let edge = -1
+let last = -1
+meas tran col_before find v(col) at=0.84u
+meas tran out_before find v(out) at=0.84u
+meas tran col_after find v(col) at=3.15u
+meas tran out_after find v(out) at=3.15u
+meas tran edge when v(phi_col)=1.5 rise=2
+let levels = vector(4)
+let levels[0] = col_before
+let levels[1] = out_before
+let levels[2] = col_after
+let levels[3] = out_after
+if vecmax(abs(levels)) > 1e29
+  echo "error: a level was not measured"
+  quit 1
+end
+if edge < 0
+  echo "error: phi_col edge not found"
+  quit 1
+end
+
+* SETTLING
+* The final value is taken 50 ns before rs_n rises.
+let error = abs(v(out) - out_after)
+meas tran last when error=1m cross=last from=2.2u
+if last < 0
+  echo "error: output never leaves the 1 mV band"
+  quit 1
+end
+let settle_ns = (last - edge) * 1e9
+let out_step_v = out_before - out_after
+let col_step_v = col_after - col_before
+print settle_ns out_step_v col_step_v out_after
+.endc
+.end
