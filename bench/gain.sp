@@ -16,13 +16,14 @@ rmid vmid_in vmid 100
 xbias vdd 0 vbn vbp vbnc vbpc halim_bias
 
 * LINE TIMING
-* rs_n low at 0, phi_col and phi_rst high at 0, phi_rst low at 0.6, phi_col low
-* at 0.65, plate step at 1.0, phi_col high at 2.0, rs_n high at 3.0 (us after t0)
+* rs_n low at 0, phi_rst low at 0.6, phi_col low at 0.65, plate step at 1.0,
+* phi_col high at 2.0, rs_n high at 3.0 (us after t0). phi_rst and phi_col are
+* already high at the operating point, because sum has no DC path otherwise.
 vrs rs_in 0 pwl(0 {vdd} {t0} {vdd} {t0+2n} 0 {t0+3u} 0 {t0+3u+2n} {vdd})
 rrs rs_in rs_n 1k
-vphi_col col_ph_in 0 pwl(0 0 {t0} 0 {t0+2n} {vdd} {t0+0.65u} {vdd} {t0+0.65u+2n} 0 {t0+2u} 0 {t0+2u+2n} {vdd})
+vphi_col col_ph_in 0 pwl(0 {vdd} {t0+0.65u} {vdd} {t0+0.65u+2n} 0 {t0+2u} 0 {t0+2u+2n} {vdd})
 rphi_col col_ph_in phi_col 1k
-vphi_rst rst_ph_in 0 pwl(0 0 {t0} 0 {t0+2n} {vdd} {t0+0.6u} {vdd} {t0+0.6u+2n} 0)
+vphi_rst rst_ph_in 0 pwl(0 {vdd} {t0+0.6u} {vdd} {t0+0.6u+2n} 0)
 rphi_rst rst_ph_in phi_rst 1k
 
 * SAMPLE BEFORE THE LINE
