@@ -22,7 +22,7 @@ A second, slower tail comes from the bias lines. The folding nodes swing by up t
 
 ## What was tried
 
-Each of these was run at ss_cold on a modified copy of the netlists, outside the committed cells:
+Each of these was run at ss_cold on a modified copy of the netlists, outside the committed cells, with the bench as it was before the operating-point fix (see floating-sum-operating-point.md):
 
 | change | settle_ns |
 |---|---|
@@ -32,6 +32,13 @@ Each of these was run at ss_cold on a modified copy of the netlists, outside the
 | follower and select as above, column source 60 uA | 258 |
 | column source gate filtered (100 kOhm, 1 pF) | 314 |
 | 1 pF decoupling on vbp and vbn in the amplifier | 311 |
+
+Two more runs used the current bench at ss_cold (328 ns unchanged):
+
+| change | settle_ns |
+|---|---|
+| top sources raised to 120 uA, equal to the tail | 302 |
+| top sources at 120 uA and pixel follower 40 um by 1 um | 232 |
 
 ## Next steps
 
