@@ -4,16 +4,16 @@ xmn1 vbn vbn vss vss sg13_hv_nmos w=2u l=2u       ; reference diode of the vbn m
 xmn2 vbp vbn nr vss sg13_hv_nmos w=8u l=2u        ; K = 4 against xmn1
 xmp1 vbn vbp vdd vdd sg13_hv_pmos w=8u l=2u       ; mirrors the vbp branch into xmn1
 xmp2 vbp vbp vdd vdd sg13_hv_pmos w=8u l=2u       ; reference diode of the vbp mirror, 10 uA
-xr1 nr vss vss rppd w=1u l=72u                    ; sets 10 uA at tt, wide for a small sheet spread
+xr1 nr vss vss rppd w=1u l=72u                    ; sets 10 uA at tt, wide to keep its width error small
 
 * CASCODE GATES
 xmp3 vbnc vbp vdd vdd sg13_hv_pmos w=2u l=2u      ; quarter of xmp2, 2.5 uA
 xmn3 vbnc vbnc vss vss sg13_hv_nmos w=1u l=8u     ; weak diode puts vbnc a Vov above the cascode Vgs
-xmn4 vbpc vbn vss vss sg13_hv_nmos w=1u l=8u      ; 2.5 uA at the vbn gate voltage
+xmn4 vbpc vbn vss vss sg13_hv_nmos w=1u l=8u      ; an eighth of xmn1, about 1.2 uA
 xmp4 vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=13u    ; weak diode leaves room for the top sources
 
 * START-UP
-* The pull-up is a long, weak PMOS, so the start-up costs under 1 uA once the core runs.
+* The pull-up is a long, weak PMOS, so the start-up costs about 1.2 uA once the core runs.
 xms1 vbp kick vbn vss sg13_hv_nmos w=1u l=1u      ; pulls vbp down and vbn up while kick is high
 xms2 kick vbn vss vss sg13_hv_nmos w=2u l=2u      ; takes kick low once vbn is up
 xms3 kick vss vdd vdd sg13_hv_pmos w=0.5u l=40u   ; weak pull-up on kick
