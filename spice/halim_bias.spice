@@ -1,5 +1,6 @@
-* BETA MULTIPLIER
 .subckt halim_bias vdd vss vbn vbp vbnc vbpc
+
+* BETA MULTIPLIER
 xmn1 vbn vbn vss vss sg13_hv_nmos w=2u l=2u       ; reference diode of the vbn mirror, 10 uA
 xmn2 vbp vbn nr vss sg13_hv_nmos w=8u l=2u        ; K = 4 against xmn1
 xmp1 vbn vbp vdd vdd sg13_hv_pmos w=8u l=2u       ; mirrors the vbp branch into xmn1
