@@ -6,8 +6,8 @@ PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # photocurrents (A) for full-scale and half-scale pixels, and nine levels over 0.8 V
-CHANNEL_LIGHT := 8e-9 4e-9
-INL_LIGHT := 0 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9 8e-9
+CHANNEL_LIGHT := 9.2e-9 4.6e-9
+INL_LIGHT := 0 1.15e-9 2.3e-9 3.45e-9 4.6e-9 5.75e-9 6.9e-9 8.05e-9 9.2e-9
 
 .PHONY: all phases rtl venv channel test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
 

@@ -16,10 +16,16 @@ XCwire4 tap4 vss cparasitic c=127.5f
 * Each device stands for 31 or 32 idle pixels. Junction areas are given per
 * 4 um device (0.34 um drain length, 8.68 um perimeter) because the kit would
 * merge drains if the count were set with ng.
-XMidle1 tap1 vdd idle1 vdd sg13_hv_pmos w=128u l=0.45u ad=43.52p pd=277.8u as=43.52p ps=277.8u  ; 32 rows
-XMidle2 tap2 vdd idle2 vdd sg13_hv_pmos w=128u l=0.45u ad=43.52p pd=277.8u as=43.52p ps=277.8u  ; 32 rows
-XMidle3 tap3 vdd idle3 vdd sg13_hv_pmos w=124u l=0.45u ad=42.16p pd=269.1u as=42.16p ps=269.1u  ; 31 rows
-XMidle4 tap4 vdd idle4 vdd sg13_hv_pmos w=124u l=0.45u ad=42.16p pd=269.1u as=42.16p ps=269.1u  ; 31 rows
+XMidle1 tap1 vdd idle1 tap1 sg13_hv_pmos w=128u l=0.45u ad=43.52p pd=277.8u as=43.52p ps=277.8u  ; 32 rows
+XMidle2 tap2 vdd idle2 tap2 sg13_hv_pmos w=128u l=0.45u ad=43.52p pd=277.8u as=43.52p ps=277.8u  ; 32 rows
+XMidle3 tap3 vdd idle3 tap3 sg13_hv_pmos w=124u l=0.45u ad=42.16p pd=269.1u as=42.16p ps=269.1u  ; 31 rows
+XMidle4 tap4 vdd idle4 tap4 sg13_hv_pmos w=124u l=0.45u ad=42.16p pd=269.1u as=42.16p ps=269.1u  ; 31 rows
+
+* Row-select wells sit on the column, about 4 fF each.
+XCselwell1 tap1 vss cparasitic c=128f
+XCselwell2 tap2 vss cparasitic c=128f
+XCselwell3 tap3 vss cparasitic c=124f
+XCselwell4 tap4 vss cparasitic c=124f
 
 * IDLE FOLLOWERS
 * Gates sit at vss, a never-written hold node, which puts the idle source nodes lowest.

@@ -14,12 +14,13 @@ XChold hold plate cap_cmim w=26u l=26u                       ; 1.01 pF at cap ty
 
 * PMOS FOLLOWER AND ROW SELECT
 XMpfollow vss hold pfollow pfollow sg13_hv_pmos w=10u l=1u  ; 1.1 to 1.2 V source-gate at 40 uA, gate area sets coupling from its source
-XMselect col rs_n pfollow vdd sg13_hv_pmos w=4u l=0.45u     ; 80 mV drop at 40 uA, wider leaks more into the idle follower source
+XMselect col rs_n pfollow col sg13_hv_pmos w=4u l=0.45u      ; well on col: no body effect, so its drop stays flat over the column swing
 
 * WIRE LOADS
 XCwirepd pd vss cparasitic c=3f                             ; photodiode contact and gate strap
 XCwirefollow follow vss cparasitic c=3f                     ; short local wire
 XCwirehold hold vss cparasitic c=5f                         ; MIM top plate strap to the PMOS gate
 XCwell pfollow vss cparasitic c=20f                         ; n-well of the PMOS follower to substrate
+XCwellselect col vss cparasitic c=4f                        ; n-well of the row select to substrate
 
 .ends
