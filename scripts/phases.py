@@ -75,8 +75,10 @@ class Timeline:
             self.add(f"plate{row}", "{vplate}")
             self.add(f"rs{row}_n", "{vdd}")
             self.add(f"pd{row}", 0, kind="i")
-        for name in ("phi_rst", "phi_col", "strobe"):
-            self.add(name, 0)
+        # The amplifier starts in reset, because sum has no DC path otherwise
+        self.add("phi_rst", "{vdd}")
+        self.add("phi_col", "{vdd}")
+        self.add("strobe", 0)
         self.add("clk", 0)
         self.add("rst_n", "{vddl}")
         self.marks = []
