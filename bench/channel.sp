@@ -9,6 +9,11 @@ HALIM channel: power-up trim, fresh dark frame and a two-pixel readout at gain 1
 .include lib/photodiode.spice
 .include channel_phases.inc
 
+* The two bistables (comparator SR latch, level-shifter latch) leave the
+* operating point without a unique solution; a 1 TOhm shunt on every node
+* lets it converge and moves a 1 pF node by 3 uV over a 3 us line.
+.option rshunt=1e12
+
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
@@ -27,7 +32,9 @@ xadc out 0 cap_cmim w=25.82u l=25.82u
 * TRIM LOGIC
 Vgain1 gain1_drive 0 0
 Vgain0 gain0_drive 0 0
-.model to_logic adc_bridge in_low={0.3*vddl} in_high={0.7*vddl} rise_delay=1e-10 fall_delay=1e-10
+* One threshold: with two, a rising clock passes through unknown, and Icarus
+* counts 0->x and x->1 as two rising edges of the trim logic.
+.model to_logic adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=1e-10 fall_delay=1e-10
 .model to_analog dac_bridge out_low=0 out_high={vddl} t_rise=2e-9 t_fall=2e-9
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/halim_ctrl.vvp"]
 abridge_in [clk rst_n cmp gain1_drive gain0_drive] [d_clk d_rst_n d_cmp d_gain1 d_gain0] to_logic
@@ -46,7 +53,7 @@ Rgsel0 gsel0_drive gsel0 1k
 
 .control
 set num_threads=1
-save out vmid pd0 pd1 col cmp done trim0 trim1 trim2 trim3 trim4 trim5 vdd#branch vddl#branch
+save out vmid pd0 pd1 xchannel.col cmp done trim0 trim1 trim2 trim3 trim4 trim5 vdd#branch vddl#branch
 save @n.xchannel.xamp.xmcol.nsg13_hv_pmos[vdss]
 tran 2n $&t_stop 0 20n
 
@@ -87,7 +94,7 @@ let vmid_level = 1e30
 meas tran vmid_level find v(vmid) at=$&t_offset_output
 echo "raw vmid_level $&vmid_level"
 let col_dark = 1e30
-meas tran col_dark find v(col) at=$&t_offset_reset
+meas tran col_dark find v(xchannel.col) at=$&t_offset_reset
 echo "raw col_dark $&col_dark"
 let pd0_start = 1e30
 meas tran pd0_start find v(pd0) at=$&t_lit_exposure_start

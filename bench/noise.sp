@@ -7,10 +7,15 @@ HALIM noise estimate: .noise of each phase plus sampled kT/C, referred to the ph
 .include ../spice/halim_column.spice
 .include lib/photodiode.spice
 
+* The comparator and level-shifter latches leave the operating point without
+* a unique solution; a 1 TOhm shunt on every node lets it converge. Its
+* noise above 1 kHz on a 25 fF node is about 30 uV rms, under 3% of the limit.
+.option rshunt=1e12
+
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
-Vmid vmid_drive 0 {vmid}
+Vmid vmid_drive 0 {vmid} ac 0
 Rmid vmid_drive vmid 100
 
 * PHASES
@@ -33,6 +38,11 @@ Vstrobe strobe 0 0
 * PIXEL, COLUMN AND BIAS
 xpd pd 0 halim_photodiode
 Iprobe 0 pd dc 0 ac 0
+* The photodiode floats while rst is low, and the summing node while phi_rst
+* is low. These inductors give each its level in the operating point (the
+* dark photodiode at vrst, the summing node at the OTA's reference) and are
+* open above 1 kHz, where the noise is integrated: 6 TOhm at 1 kHz.
+Lpd_dc vmid pd 1e9
 xbias vdd 0 vbn vbp vbnc vbpc halim_bias
 xpix vdd 0 pd vmid rst sh plate rs_n col vbn halim_pixel
 xcolumn col vdd 0 halim_column
@@ -40,6 +50,7 @@ xcolumn col vdd 0 halim_column
 * CHARGE AMPLIFIER AT GAIN 1, TRIM AT MID-SCALE
 xamp vdd 0 col out sum vmid phi_rst phi_col vdd vdd vdd vbn vbp vbnc vbpc halim_cdsamp
 xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
+Lsum_dc vmid sum 1e9
 xout_wire out 0 cparasitic c=150f
 xadc out 0 cap_cmim w=25.82u l=25.82u
 xcmp vdd 0 out vmid strobe decision halim_comparator
@@ -52,9 +63,11 @@ op
 echo "raw temp_c $&@rmid[temp]"
 
 * GLOBAL SAMPLE
-* rst low, sh high, plate at the sampling level, row deselected. The hold node
-* noise integrated over the sampling bandwidth is what sh freezes.
-noise v(xpix.hold) Vmid dec 20 1k 10g
+* rst low, sh high, plate at the sampling level, row deselected. The noise
+* across the hold capacitor, integrated over the sampling bandwidth, is what
+* sh freezes. It is taken across the capacitor, because the plate driver's
+* resistance moves both plates together above the follower's bandwidth.
+noise v(xpix.hold, plate) Vmid dec 20 1k 10g
 echo "raw sample_rms $&onoise_total"
 alter iprobe acmag = 1
 ac lin 1 100k 100k
