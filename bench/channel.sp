@@ -14,6 +14,16 @@ HALIM channel: power-up trim, fresh dark frame and a two-pixel readout at gain 1
 * lets it converge and moves a 1 pF node by 3 uV over a 3 us line.
 .option rshunt=1e12
 
+* Trapezoidal integration runs this deck about a fifth faster than gear. At tt
+* every level the deck prints agreed with gear within 0.2 mV.
+.option method=trap
+
+* HOLD NODES AT POWER-UP
+* The hold nodes start from hold_start; the trim search must reach the same
+* code from 0 V and from vdd (signoff sim ... --at hold_start=3.3).
+.param hold_start = 0
+.ic v(xchannel.xpix0.hold)={hold_start} v(xchannel.xpix1.hold)={hold_start}
+
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}

@@ -42,10 +42,19 @@ xamp vdd 0 col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc 
 ldc out sum 1e12
 
 * LOADS
+* The comparator waits with strobe low and the trim DAC sits at mid-scale.
+* Both take their reference from a quiet copy of vmid, so that the only AC
+* input is the OTA's own.
 xcadc out 0 cap_cmim w=25.82u l=25.82u
-xccmp out 0 cparasitic c=0.3p
 xcw_out out 0 cparasitic c=0.15p
-xctrim sum 0 cparasitic c=0.13p
+vmid_quiet vmid_q 0 1.8
+vstrobe strobe 0 0
+xcmp vdd 0 out vmid_q strobe decision halim_comparator
+xdac vdd 0 sum vmid_q phi_rst 0 0 0 0 0 vdd halim_trimdac
+
+* The comparator's SR latch leaves the operating point without a unique
+* solution; a 1 TOhm shunt on every node lets it converge.
+.option rshunt=1e12
 
 .control
 set num_threads=1

@@ -55,11 +55,17 @@ xcolumn col vdd 0 halim_column
 xamp vdd 0 col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc halim_cdsamp
 
 * LOADS
-* The comparator input is a 0.3 pF stand-in and the trim DAC a 0.13 pF stand-in.
+* The comparator waits with strobe low, as it does until 2.8 us in a line,
+* and the trim DAC sits at mid-scale.
 xcadc out 0 cap_cmim w=25.82u l=25.82u
-xccmp out 0 cparasitic c=0.3p
 xcw_out out 0 cparasitic c=0.15p
-xctrim sum 0 cparasitic c=0.13p
+vstrobe strobe 0 0
+xcmp vdd 0 out vmid strobe decision halim_comparator
+xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
+
+* The comparator's SR latch leaves the operating point without a unique
+* solution; a 1 TOhm shunt on every node lets it converge.
+.option rshunt=1e12
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ The plan was reviewed against the specification before design work started, once
      - With a 20 uA follower in the level table and a reset level that tracked vdd, the 40 uA column source at fs_hot had only 0.06 to 0.15 V and fell into triode at the dark level (about 3.5% INL).
      - major
      - The hard reset removes the tracking and the levels were recomputed at 40 uA. The column tops out near 2.5 V, which leaves at least 0.44 V at 3.0 V.
-     - The channel bench prints column_room_mv (drain-source voltage of the column source above saturation at the dark level), which must be 50 mV or more.
+     - The channel bench prints column_room_mv (drain-source voltage of the column source above saturation at the dark level), which must be 50 mV or more. On the schematic fs_hot gives only 29 mV, because the column tops out at 2.6 V there, and this stays on the pending list.
    * - R3
      - The settling budget summed to exactly 200 ns, mixed 128 and 250 rows and left out the comparator input. With them it reached 212 to 227 ns.
      - major
@@ -46,7 +46,7 @@ The plan was reviewed against the specification before design work started, once
      - The first trim decision reads a hold node that no frame has written (0 V after power-up), so the output sits at a rail and the MSB is forced. About half of the mismatch samples then end 14 to 15 mV off.
      - major
      - The trim starts with a dark frame and one discarded line, and the logic takes no decision on the discarded line.
-     - Channel runs with the hold nodes set by .ic to 0 V and to vdd are recorded with their trim codes. The logic bench that checks the discarded line is not built yet and is listed as pending.
+     - The channel bench sets the hold nodes by .ic from hold_start, and ``make hold-start`` runs it from 0 V and from vdd. The recorded run at tt ends at code 30 from both starts, with offsets of 1.27 and 1.23 mV. An earlier run, before every row was read once after the power-up frame, ended at 30 and 29, with the fifth decision within 0.3 mV of vmid. The logic bench that checks the discarded line is not built yet and is listed as pending.
    * - R8
      - The stability row took the worst of the four gain settings and missed the reset phase, where the feedback factor is 1 through the reset switch. A 14 kOhm switch puts a pole below the 24 MHz crossover and leaves about 40 degrees.
      - major
@@ -71,9 +71,9 @@ The plan was reviewed against the specification before design work started, once
      - The global sample is stored with rs_n high, so the PMOS follower is off. Selecting the row turns it on at 40 uA and its gate couples about 15 fC onto the hold node, lifting it about 15 mV. A reset level rewritten with the row selected gets no lift, so a real frame reads about 15 mV high while trim lines, which read rewritten levels only, cancel it.
      - major
      - rs_n is high while sh falls in the rewrite, and the row is reselected before 2.0 us, so both samples see the same turn-on. The offset row reads the first line of a fresh dark frame.
-     - Channel bench timing, offset_mv from the first read of a fresh dark frame.
+     - Channel bench timing, with offset_mv from the first read of a fresh dark frame. The bench reads every row once after the power-up frame, so no measured line is a row's first selection. The lift in the rewrite still depends on the previous signal of the row, which adds to the INL (see the pending list).
    * - P2
      - With sh low the in-pixel follower has no load, so its output creeps up by kT/q per e-fold of time, and its level when rst falls sets the charge left on the photodiode through the gate overlap. In a 128-row frame the last row rewrites 0.95 ms after the sample but is exposed 5 us after it, which gives about 5 mV of output offset that differs between rows.
      - major
-     - sh is held high, with the plate at the sampling level, across every falling edge of rst, before the exposure and in the rewrite.
+     - sh is held high, with the plate at the sampling level, across every falling edge of rst, before the exposure and in the rewrite. In the rewrite rst falls 0.2 us after sh rises, once the hold node has settled.
      - Pixel and channel bench timing. The channel run on a row held for 1 ms is not run yet and is listed as pending.

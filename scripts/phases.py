@@ -23,9 +23,10 @@ LINE = 3.0
 LINE_PHI_RST_LOW = 0.6
 LINE_PHI_COL_LOW = 0.65
 LINE_DESELECT = 0.7
-LINE_SH_HIGH = 0.8
-LINE_RST_LOW = 0.9
-LINE_SH_LOW = 1.3
+LINE_SH_HIGH = 0.75
+LINE_RST_LOW = 0.95    # 0.2 us after sh rises, so the follower has finished
+                       # recharging the hold node before the photodiode floats
+LINE_SH_LOW = 1.25
 LINE_PLATE_UP = 1.4
 LINE_RST_HIGH = 1.5
 LINE_RESELECT = 1.7
@@ -164,7 +165,10 @@ def channel(light):
     timeline["rst_n"].set(0.1, 0)
     timeline["rst_n"].set(0.6, "{vddl}")
     time = timeline.frame("dark", 1.0, [0, 0])
+    # Every row is read once and discarded; only the first of these lines
+    # clocks the trim logic, which takes no decision on it.
     time = timeline.line("discard", time, 0, clocked=True)
+    time = timeline.line("discard1", time, 1)
     for decision in range(1, 7):
         time = timeline.line(f"trim{decision}", time, 0, clocked=True)
     time = timeline.frame("fresh", time, [0, 0])
@@ -176,9 +180,13 @@ def channel(light):
 
 
 def inl(light):
-    """One frame of nine pixels read in nine lines."""
+    """A dark frame read once and discarded, then one lit frame of nine pixels
+    read in nine lines, as the readout runs after the power-up trim."""
     timeline = Timeline(rows=len(light))
-    time = timeline.frame("lit", 0.5, light)
+    time = timeline.frame("dark", 0.5, [0] * len(light))
+    for row in range(len(light)):
+        time = timeline.line(f"discard{row}", time, row)
+    time = timeline.frame("lit", time, light)
     for row in range(len(light)):
         time = timeline.line(f"read{row}", time, row)
     return timeline, time
