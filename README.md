@@ -17,24 +17,24 @@ The analog blocks use sg13_hv MOS on 3.0 to 3.6 V and the logic uses sg13g2_stdc
 
 ## Results
 
-Every figure below comes from simulation of the schematic netlists (no layout is drawn yet). The run that made each figure is named in the last column and listed under Runs. A figure is the worst over the five corners unless a corner is named.
+Every figure below comes from simulation of the schematic netlists (no layout is drawn yet), in the CI run listed under Runs. A figure is the worst over the five corners unless a corner is named.
 
-| row | limit | figure | worst at | run |
-|---|---|---|---|---|
-| function_tt: readout gain, trim and two-pixel pattern at tt | 0.70 to 1.00 V/V | 0.798 V/V | tt | channel samples |
-| function: the same at every corner, 8 mismatch samples each | 0.70 to 1.00 V/V | 0.783 to 0.805 V/V | fs_hot, sample 3 | channel samples |
-| offset after trim at gain 1, magnitude | at most 5 mV | 3.9 mV | ff_hot, sample 5 | channel samples |
-| supply current at tt | at most 300 uA | 246 uA | tt | channel samples |
-| hold droop over 1 ms at 70 C | at most 5 mV | 1.28 mV | ff_hot | benches |
-| gain at setting 4 | 3.92 to 4.08 | 3.994 to 3.997 | ff_hot | benches |
-| settling at gain 4 to 1 mV | at most 200 ns | 376 ns, not met | ss_cold | benches |
-| INL at gain 1 | at most 1% | 1.65%, not met | ff_hot | corners |
-| noise at the photodiode, estimate | at most 1 mV rms | 0.81 mV rms | ss_cold | benches |
-| loop phase margin, four gains and reset | at least 60 deg | 72.5 deg | ff_hot | benches |
-| bias start-up | at most 10 us | 0.46 us | ss_cold | benches |
-| comparator offset sigma, 30 samples | at most 1 mV | 0.86 mV | tt | benches |
+| row | limit | figure | worst at |
+|---|---|---|---|
+| function_tt: readout gain, trim and two-pixel pattern at tt | 0.70 to 1.00 V/V | 0.798 V/V | tt |
+| function: the same at every corner, 8 mismatch samples each | 0.70 to 1.00 V/V | 0.783 to 0.805 V/V | fs_hot, sample 3 |
+| offset after trim at gain 1, magnitude | at most 5 mV | 3.9 mV | ff_hot, sample 5 |
+| supply current at tt | at most 300 uA | 246 uA | tt |
+| hold droop over 1 ms at 70 C | at most 5 mV | 1.28 mV | ff_hot |
+| gain at setting 4 | 3.92 to 4.08 | 3.994 to 3.997 | ff_hot |
+| settling at gain 4 to 1 mV | at most 200 ns | 376 ns, not met | ss_cold |
+| INL at gain 1 | at most 1% | 1.65%, not met | ff_hot |
+| noise at the photodiode, estimate | at most 1 mV rms | 0.81 mV rms | ss_cold |
+| loop phase margin, four gains and reset | at least 60 deg | 72.5 deg | ff_hot |
+| bias start-up | at most 10 us | 0.46 us | ss_cold |
+| comparator offset sigma, 30 samples | at most 1 mV | 0.86 mV | tt |
 
-The channel run also prints the figures of the design review. Over the 41 runs of the channel samples run the trim code lies between 26 and 32 (never 0 or 63), the offset before trim between -6.2 and +0.1 mV, and the full-scale span at gain 1 is 0.63 to 0.64 V. The column source keeps 235 mV or more above saturation at the dark level everywhere except fs_hot, where it keeps only 13 to 57 mV against the 50 mV that the design review asks for. The behavioural model and the logic rows (bench, reset test, flow and timing) are not built yet.
+The channel run also prints the figures of the design review. Over the 41 channel runs the trim code lies between 26 and 32 (never 0 or 63), the offset before trim between -6.2 and +0.1 mV, and the full-scale span at gain 1 is 0.63 to 0.64 V. The column source keeps at least 234 mV above saturation at the dark level everywhere except fs_hot, where it keeps only 13 to 57 mV against the 50 mV that the design review asks for. The behavioural model and the logic rows (bench, reset test, flow and timing) are not built yet.
 
 Only a last line of SIGNOFF PASS from `signoff run` signs the design off. The channel is at SIGNOFF OPEN: every row and part that is not met or not built yet stands in [signoff/pending](signoff/pending) with its best figure and the reason, and CI prints that list after every run.
 
@@ -77,30 +77,27 @@ One bench at one corner runs with `make sim-BENCH CORNER=ss_cold` (for example `
 
 ## Runs
 
-All runs are of the schematic netlists. Run times are wall-clock times on this machine (8 cores).
+All runs are of the schematic netlists, on this machine (8 cores).
 
-| run | command | figures |
+| run | command | what it gave |
 |---|---|---|
-| channel samples | `signoff sim signoff/halim.toml channel -j 8` | function_tt, function, offset and supply: 41 whole-channel runs (tt, then 8 fixed-seed mismatch samples at each corner), 20 min 53 s |
-| corners | `signoff sim signoff/halim.toml channel inl --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 7` | INL and span_v at the five corners |
-| benches | `signoff sim signoff/halim.toml droop gain settle inl noise loop startup comparator -j 6` | droop, gain, settle, noise, stability, start-up and comparator rows (its INL figures came before the rewrite timing change and were replaced by the corners run) |
-| hold start | `make hold-start` | trim search from hold nodes at 0 V and at vdd, tt |
+| CI | `.ci/run` on a clean clone of commit 9ac131b, with an empty HOME | every figure under Results; `make test` took 22 min 17 s in all, of which `signoff run signoff/halim.toml` spent 1312 s on the specification rows, and ended in SIGNOFF OPEN |
+| hold start | `make hold-start` on the bench decks of the same commit | trim search from hold nodes at 0 V and at vdd, tt |
 
-In the channel samples run, with eight runs sharing the cores, one whole-channel run took the following times (mean of the runs at that corner, then the range).
+In the CI run, with eight runs sharing the cores, one whole-channel run took the following times (mean over the runs at that corner, then the range).
 
 | corner | runs | mean | range |
 |---|---|---|---|
-| tt | 9 | 236 s | 217 to 246 s |
-| ss_cold | 8 | 215 s | 187 to 230 s |
-| ff_hot | 8 | 220 s | 204 to 244 s |
-| sf_cold | 8 | 226 s | 219 to 239 s |
-| fs_hot | 8 | 195 s | 157 to 209 s |
+| tt | 9 | 207 s | 187 to 229 s |
+| ss_cold | 8 | 198 s | 195 to 204 s |
+| ff_hot | 8 | 208 s | 190 to 216 s |
+| sf_cold | 8 | 203 s | 195 to 221 s |
+| fs_hot | 8 | 196 s | 179 to 206 s |
 
 With two runs sharing the machine (the hold start run) a run at tt took about 160 s.
 
 Recorded results of the design review:
 
-- Hold error at the fall of sh at ss_cold (droop bench, benches run): 0.015 mV, against 1 mV.
+- Hold error at the fall of sh at ss_cold (droop bench, CI run): 0.015 mV, against 1 mV.
 - Trim search from hold nodes at 0 V and at vdd at tt (hold start run): code 30 from both, offsets 1.27 and 1.23 mV.
 - The comparison of a row read at line 0 and after a 1 ms hold, and the crossing runs of the bias and shifters, are not run yet and stand on the pending list.
-

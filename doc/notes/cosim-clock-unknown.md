@@ -1,7 +1,7 @@
 # Trim logic took two decisions on every clock edge
 
 ## What failed
-In the first channel run that reached the transient, the trim search ended at code 32 with an offset of -1.5 mV, and done rose after only three and a half line clocks. The discarded line decided the MSB.
+In the first channel run that reached the transient (`signoff sim` of the channel bench at tt, schematic), the trim search ended at code 32 with an offset of -1.5 mV, and done rose after only three and a half line clocks. The discarded line decided the MSB.
 
 ## Cause
 The adc_bridge in front of halim_ctrl had in_low at 0.3 vddl and in_high at 0.7 vddl. A rising clock spends about a nanosecond between the two, where the bridge reports unknown. Icarus treats both 0 to x and x to 1 as rising edges, so every line clock ran the register process twice.

@@ -1,7 +1,7 @@
 # Frame benches failed at the operating point
 
 ## What failed
-channel, inl and noise stopped with "Transient op failed, timestep too small" at every corner, once the comparator and the level shifter were in the deck.
+Once the comparator and the level shifter were in the decks, the operating point failed ("Transient op failed, timestep too small") in every channel and noise run of a CI run and in three of the five inl runs.
 
 ## Cause
 The comparator's SR latch and the latch in halim_lsdn each have two stable states. Without them the operating point converged. With either one, neither gmin nor source stepping found a solution, and nodesets on the latch outputs and larger iteration limits did not help.

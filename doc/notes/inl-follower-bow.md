@@ -1,10 +1,10 @@
 # INL misses 1% at every corner
 
 ## What fails
-The inl bench (nine pixels over 0.8 V at the photodiode, one lit frame after a dark frame that is read once, gain 1, endpoint line over the measured span) gives 1.07 to 1.65% on the schematic, worst at ff_hot. The row asks for 1% at every corner. This is still open.
+The inl bench (nine pixels over 0.8 V at the photodiode, one lit frame after a dark frame that is read once, gain 1, endpoint line over the measured span) gives 1.07 to 1.65% on the schematic, worst at ff_hot (the CI run named in the README). The row asks for 1% at every corner. This is still open.
 
 ## Where it comes from
-One run at tt, before the rewrite timing change and without the dark frame, was split by stage. Each figure is the largest deviation from that stage's own endpoint line, as a share of its span.
+One schematic run at tt, before the rewrite timing change and without the dark frame, was split by stage. Each figure is the largest deviation from that stage's own endpoint line, as a share of its span.
 
 | stage | deviation | share of span |
 |---|---|---|

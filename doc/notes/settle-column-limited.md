@@ -46,4 +46,4 @@ Two more runs used the current bench at ss_cold (328 ns unchanged):
 - Give the pixel follower more gm, which the pixel owners must weigh against area and levels.
 
 ## With the real comparator and DAC
-The settle bench now loads out with halim_comparator (strobe low) and sum with halim_trimdac at mid-scale in place of the 0.3 pF and 0.13 pF stand-ins. The idle row-select wells also sit on the column since the linearity fix (0.5 pF). The run of every bench at the five corners gives 280 to 376 ns, with 336 ns at tt and the worst at ss_cold.
+The settle bench now loads out with halim_comparator (strobe low) and sum with halim_trimdac at mid-scale in place of the 0.3 pF and 0.13 pF stand-ins. The idle row-select wells also sit on the column since the linearity fix (0.5 pF). The CI run named in the README (schematic) gives 280 to 376 ns, with 336 ns at tt and the worst at ss_cold.
