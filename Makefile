@@ -1,7 +1,6 @@
 CONFIG  ?= signoff/halim.toml
 CORNER  ?= tt
 BENCHES := channel droop gain settle inl noise loop startup comparator shifters trimdac
-CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -10,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CHANNEL_LIGHT := 9.2e-9 4.6e-9
 INL_LIGHT := 0 1.15e-9 2.3e-9 3.45e-9 4.6e-9 5.75e-9 6.9e-9 8.05e-9 9.2e-9
 
-.PHONY: all phases rtl venv channel channel-corners hold-start test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
+.PHONY: all phases rtl venv channel hold-start test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
 
 all: rtl
 
@@ -39,10 +38,6 @@ channel: rtl venv
 	$(PYTHON) scripts/channel_report.py build/signoff/halim.sim.channel/spec/channel/$(CORNER) doc/channel_out.png
 
 # RECORDED RUNS
-# Each whole-channel run at the five corners, without mismatch, with its time
-channel-corners: rtl venv
-	time signoff sim $(CONFIG) channel --corner $(CORNERS) --samples 0 --out build/signoff/channel-corners
-
 # The trim search from hold nodes at 0 V and at vdd
 hold-start: rtl venv
 	signoff sim $(CONFIG) channel --corner tt --samples 0 --at hold_start=0,3.3 --out build/signoff/hold-start
