@@ -7,12 +7,8 @@ HALIM channel: power-up trim, fresh dark frame and a two-pixel readout at gain 1
 .include ../spice/halim_column.spice
 .include ../spice/halim_channel.spice
 .include lib/photodiode.spice
+.include lib/latch_shunt.spice
 .include channel_phases.inc
-
-* The two bistables (comparator SR latch, level-shifter latch) leave the
-* operating point without a unique solution; a 1 TOhm shunt on every node
-* lets it converge and moves a 1 pF node by 3 uV over a 3 us line.
-.option rshunt=1e12
 
 * Trapezoidal integration runs this deck about a fifth faster than gear. At tt
 * every level the deck prints agreed with gear within 0.2 mV.

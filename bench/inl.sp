@@ -4,10 +4,7 @@ HALIM linearity: nine pixels at nine photodiode levels read at gain 1
 
 .include ../spice/halim_column.spice
 .include lib/photodiode.spice
-
-* The comparator and level-shifter latches leave the operating point without
-* a unique solution; a 1 TOhm shunt on every node lets it converge.
-.option rshunt=1e12
+.include lib/latch_shunt.spice
 .include inl_phases.inc
 
 * SUPPLIES AND REFERENCE

@@ -6,6 +6,8 @@ Charge amplifier loop gain at the four gain settings and in reset
 * from out to sum holds the DC point while phi_rst is low and is open at every
 * frequency of interest.
 
+.include lib/latch_shunt.spice
+
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
 vmid_src vmid_in 0 dc 1.8 ac 1
@@ -51,10 +53,6 @@ vmid_quiet vmid_q 0 1.8
 vstrobe strobe 0 0
 xcmp vdd 0 out vmid_q strobe decision halim_comparator
 xdac vdd 0 sum vmid_q phi_rst 0 0 0 0 0 vdd halim_trimdac
-
-* The comparator's SR latch leaves the operating point without a unique
-* solution; a 1 TOhm shunt on every node lets it converge.
-.option rshunt=1e12
 
 .control
 set num_threads=1

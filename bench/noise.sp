@@ -6,11 +6,7 @@ HALIM noise estimate: .noise of each phase plus sampled kT/C, referred to the ph
 
 .include ../spice/halim_column.spice
 .include lib/photodiode.spice
-
-* The comparator and level-shifter latches leave the operating point without
-* a unique solution; a 1 TOhm shunt on every node lets it converge. Its
-* noise above 1 kHz on a 25 fF node is about 30 uV rms, under 3% of the limit.
-.option rshunt=1e12
+.include lib/latch_shunt.spice
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}

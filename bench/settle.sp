@@ -1,6 +1,7 @@
 Charge amplifier settling for a 1 V output step at gain 4
 
 .include ../spice/halim_column.spice
+.include lib/latch_shunt.spice
 
 * The pixel samples a photodiode level of pd_level before the line and holds it
 * with the plate at its readout level plate_low. The plate step to plate_high in
@@ -62,10 +63,6 @@ xcw_out out 0 cparasitic c=0.15p
 vstrobe strobe 0 0
 xcmp vdd 0 out vmid strobe decision halim_comparator
 xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
-
-* The comparator's SR latch leaves the operating point without a unique
-* solution; a 1 TOhm shunt on every node lets it converge.
-.option rshunt=1e12
 
 .control
 set num_threads=1
