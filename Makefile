@@ -3,13 +3,16 @@ CORNER  ?= tt
 BENCHES := channel droop gain settle inl noise loop startup comparator shifters trimdac
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUTS := halim_pixel halim_cdsamp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # photocurrents (A) for full-scale and half-scale pixels, and nine levels over 0.8 V
-CHANNEL_LIGHT := 9.2e-9 4.6e-9
-INL_LIGHT := 0 1.15e-9 2.3e-9 3.45e-9 4.6e-9 5.75e-9 6.9e-9 8.05e-9 9.2e-9
+CHANNEL_LIGHT := 7.2e-9 3.6e-9
+HOLD_LIGHT := 3.6e-9
+INL_LIGHT := 0 0.9e-9 1.8e-9 2.7e-9 3.6e-9 4.5e-9 5.4e-9 6.3e-9 7.2e-9
 
-.PHONY: all phases rtl venv channel hold-start test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
+.PHONY: all gds phases rtl venv channel hold-start test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
 
 all: rtl
 
@@ -19,6 +22,14 @@ rtl: build/halim_ctrl.vvp
 build/halim_ctrl.vvp: rtl/halim_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
+
+# LAYOUT
+# Each script places the kit's PCells with klayout.db and writes the GDS named on its command line.
+gds: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
 
 # PYTHON
 venv: $(VENV)/.done
@@ -46,7 +57,7 @@ hold-start: rtl venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl venv
+signoff: rtl venv gds
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -65,3 +76,4 @@ clean:
 phases:
 	python3 scripts/phases.py channel --light $(CHANNEL_LIGHT) -o bench/channel_phases.inc
 	python3 scripts/phases.py inl --light $(INL_LIGHT) -o bench/inl_phases.inc
+	python3 scripts/phases.py hold --light $(HOLD_LIGHT) -o bench/hold_phases.inc

@@ -69,6 +69,9 @@ tran 2n $&t_stop 0 20n
 let out_discard = 1e30
 meas tran out_discard find v(out) at=$&t_discard_output
 echo "raw out_discard $&out_discard"
+let out_before = 1e30
+meas tran out_before find v(out) at=$&t_before_output
+echo "raw out_before $&out_before"
 let out_trim1 = 1e30
 meas tran out_trim1 find v(out) at=$&t_trim1_output
 echo "raw out_trim1 $&out_trim1"
@@ -96,6 +99,12 @@ echo "raw out_read0 $&out_read0"
 let out_read1 = 1e30
 meas tran out_read1 find v(out) at=$&t_read1_output
 echo "raw out_read1 $&out_read1"
+let out_min = 1e30
+meas tran out_min min v(out) from=$&t_discard_start to=$&t_stop
+echo "raw out_min $&out_min"
+let out_max = 1e30
+meas tran out_max max v(out) from=$&t_discard_start to=$&t_stop
+echo "raw out_max $&out_max"
 let vmid_level = 1e30
 meas tran vmid_level find v(vmid) at=$&t_offset_output
 echo "raw vmid_level $&vmid_level"

@@ -30,6 +30,7 @@ vcin cdrive 0 dc 1.8 pwl(0 1.8 5n 1.8 7n 1.81)
 vcsense cdrive cin 0
 xcin vdd vss cin vmid vss qc halim_comparator
 .nodeset v(qc)=0
+.include lib/latch_shunt.spice
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 HALIM pixel hold droop, hold error and levels
 
+.include ../spice/halim_bias.spice
 .include ../spice/halim_column.spice
 .include lib/photodiode.spice
 
@@ -15,10 +16,7 @@ Vmid vmid_source 0 1.8
 Rmid vmid_source vrst 1k
 
 * BIAS
-Ibn vdd vbn 10u
-XMbn vbn vbn 0 0 sg13_hv_nmos w=2u l=2u
-Ibp vbp 0 10u
-XMbp vbp vbp vdd vdd sg13_hv_pmos w=8u l=2u
+xbias vdd 0 vbn vbl vbp vbnc vbpc halim_bias
 
 * CLOCKS
 Vrst rst_source 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 16u 0 16.002u {vdd})
@@ -76,23 +74,23 @@ XMsource_reference col_reference vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=4
 
 * BOOSTED PIXELS
 Xdiode_dark pd_dark 0 halim_photodiode iph=0 stop={stop}
-Xdark vdd 0 pd_dark vrst rst_dark sh_dark plate_boost rs_dark_n col vbn halim_pixel
+Xdark vdd 0 pd_dark vrst rst_dark sh_dark plate_boost rs_dark_n col vbl halim_pixel
 Xdiode_mid pd_mid 0 halim_photodiode iph={iph_mid} stop={stop}
-Xmid vdd 0 pd_mid vrst rst_mid sh_mid plate_boost rs_other_n col_mid vbn halim_pixel
+Xmid vdd 0 pd_mid vrst rst_mid sh_mid plate_boost rs_other_n col_mid vbl halim_pixel
 Xdiode_full pd_full 0 halim_photodiode iph={iph_full} stop={stop}
-Xfull vdd 0 pd_full vrst rst_full sh_full plate_boost rs_full_n col vbn halim_pixel
+Xfull vdd 0 pd_full vrst rst_full sh_full plate_boost rs_full_n col vbl halim_pixel
 
 * PIXELS WITHOUT BOOST
 Xdiode_flat_dark pd_flat_dark 0 halim_photodiode iph=0 stop={stop}
-Xflat_dark vdd 0 pd_flat_dark vrst rst_flat_dark sh_flat_dark plate_flat rs_other_n col_flat_dark vbn halim_pixel
+Xflat_dark vdd 0 pd_flat_dark vrst rst_flat_dark sh_flat_dark plate_flat rs_other_n col_flat_dark vbl halim_pixel
 Xdiode_flat_mid pd_flat_mid 0 halim_photodiode iph={iph_mid} stop={stop}
-Xflat_mid vdd 0 pd_flat_mid vrst rst_flat_mid sh_flat_mid plate_flat rs_other_n col_flat_mid vbn halim_pixel
+Xflat_mid vdd 0 pd_flat_mid vrst rst_flat_mid sh_flat_mid plate_flat rs_other_n col_flat_mid vbl halim_pixel
 Xdiode_flat_full pd_flat_full 0 halim_photodiode iph={iph_full} stop={stop}
-Xflat_full vdd 0 pd_flat_full vrst rst_flat_full sh_flat_full plate_flat rs_other_n col_flat_full vbn halim_pixel
+Xflat_full vdd 0 pd_flat_full vrst rst_flat_full sh_flat_full plate_flat rs_other_n col_flat_full vbl halim_pixel
 
 * REFERENCE PIXEL
 Xdiode_reference pd_reference 0 halim_photodiode iph={iph_full} stop={stop}
-Xreference vdd 0 pd_reference vrst rst_reference sh_reference plate_reference rs_reference_n col_reference vbn halim_pixel
+Xreference vdd 0 pd_reference vrst rst_reference sh_reference plate_reference rs_reference_n col_reference vbl halim_pixel
 
 .control
 set num_threads=1
@@ -188,6 +186,13 @@ let values[22] = pfollow_dark
 let values[23] = gate_dark
 if vecmax(abs(values)) > 1e29
   echo "error: a measurement failed"
+  quit 1
+end
+
+* A pixel load that never turns on leaves every hold node near the reset level
+* and still meets the droop row, so the sampled swing is checked first.
+if start_dark - start_full < 0.5
+  echo "error: the full-scale hold level is within 0.5 V of the dark level"
   quit 1
 end
 

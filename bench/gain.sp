@@ -3,6 +3,13 @@ Charge amplifier gain at setting 4, column to output
 .include ../spice/halim_column.spice
 .include lib/latch_shunt.spice
 
+* Neighbours of the charge amplifier. Where a configuration lists them as cells,
+* signoff drops these copies and uses its own.
+.include ../spice/halim_bias.spice
+.include ../spice/halim_pixel.spice
+.include ../spice/halim_comparator.spice
+.include ../spice/halim_trimdac.spice
+
 * The pixel samples a photodiode level of pd_level before the line and holds it
 * with the plate at its readout level plate_low. The plate step to plate_high in
 * the line moves the column by about 0.14 V, which keeps the output near 1.25 V.
@@ -14,7 +21,7 @@ vmid_src vmid_in 0 1.8
 rmid vmid_in vmid 100
 
 * BIAS
-xbias vdd 0 vbn vbp vbnc vbpc halim_bias
+xbias vdd 0 vbn vbl vbp vbnc vbpc halim_bias
 
 * LINE TIMING
 * rs_n low at 0, phi_rst low at 0.6, phi_col low at 0.65, plate step at 1.0,
@@ -51,7 +58,7 @@ vg2 g2_in 0 0
 rg2 g2_in gsel2 1k
 
 * PIXEL, COLUMN AND CHARGE AMPLIFIER
-xpixel vdd 0 pd vmid rst sh plate rs_n col vbn halim_pixel
+xpixel vdd 0 pd vmid rst sh plate rs_n col vbl halim_pixel
 xcolumn col vdd 0 halim_column
 xamp vdd 0 col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc halim_cdsamp
 

@@ -39,8 +39,8 @@ Iprobe 0 pd dc 0 ac 0
 * dark photodiode at vrst, the summing node at the OTA's reference) and are
 * open above 1 kHz, where the noise is integrated: 6 TOhm at 1 kHz.
 Lpd_dc vmid pd 1e9
-xbias vdd 0 vbn vbp vbnc vbpc halim_bias
-xpix vdd 0 pd vmid rst sh plate rs_n col vbn halim_pixel
+xbias vdd 0 vbn vbl vbp vbnc vbpc halim_bias
+xpix vdd 0 pd vmid rst sh plate rs_n col vbl halim_pixel
 xcolumn col vdd 0 halim_column
 
 * CHARGE AMPLIFIER AT GAIN 1, TRIM AT MID-SCALE

@@ -67,9 +67,16 @@ def channel_figures(samples):
         figures[f"gain_pixel{pixel}"] = gains[-1]
     figures["readout_gain"] = worst_gain(gains)
 
-    out_offset, out_before = need(samples, "out_offset", "out_trim1")
+    out_offset, out_before = need(samples, "out_offset", "out_before")
     figures["offset_mv"] = abs(out_offset - vmid) * 1e3
+    figures["offset_signed_mv"] = (out_offset - vmid) * 1e3
     figures["offset_before_mv"] = (out_before - vmid) * 1e3
+
+    out_min, out_max = need(samples, "out_min", "out_max")
+    if out_min > out_max:
+        raise MeasureError("out_min lies above out_max")
+    figures["out_min_v"] = out_min
+    figures["out_max_v"] = out_max
 
     levels = need(samples, *(f"trim{bit}_level" for bit in range(6)))
     (done,) = need(samples, "done_level")

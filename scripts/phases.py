@@ -10,31 +10,35 @@ US = 1e-6
 
 # FRAME TIMING (offsets in us from the frame start)
 FRAME_RST_HIGH = 0.0
-FRAME_SH_HIGH = 0.3
-FRAME_RST_LOW = 0.8    # exposure starts with sh still high
-FRAME_SH_LOW = 1.1
+FRAME_RST_LOW = 0.8
 FRAME_LIGHT_ON = 1.2
 EXPOSURE = 3.0
-SAMPLE_LENGTH = 3.0    # global sh pulse
+SAMPLE_LENGTH = 1.5    # global sh pulse, with the plate at the sampling level
 FRAME_LENGTH = FRAME_LIGHT_ON + EXPOSURE + 0.1 + SAMPLE_LENGTH + 0.3
 
 # LINE TIMING (offsets in us from the line start)
-LINE = 3.0
+# The rewrite writes the reset level with the row still selected, so the PMOS
+# follower's source starts its float at the same place whatever the previous
+# signal was. The row is then deselected as long before the plate steps up as
+# the plate is down in the global sample, so both samples age alike.
+LINE_PHI_COL_HIGH_SIGNAL = 0.05
 LINE_PHI_RST_LOW = 0.6
 LINE_PHI_COL_LOW = 0.65
-LINE_DESELECT = 0.7
-LINE_SH_HIGH = 0.75
-LINE_RST_LOW = 0.95    # 0.2 us after sh rises, so the follower has finished
-                       # recharging the hold node before the photodiode floats
-LINE_SH_LOW = 1.25
-LINE_PLATE_UP = 1.4
-LINE_RST_HIGH = 1.5
-LINE_RESELECT = 1.7
-LINE_PHI_COL_HIGH = 2.0
-LINE_STROBE_HIGH = 2.8
-LINE_STROBE_LOW = 2.9
-LINE_ROW_OFF = 2.95
-LINE_CLOCK_LOW = 1.5   # clk rises at the end of a trim line
+LINE_PLATE_DOWN = 0.7
+LINE_RST_LOW = 0.75
+LINE_SH_HIGH = 0.85
+LINE_DESELECT = 1.15
+LINE_PLATE_UP = LINE_DESELECT + SAMPLE_LENGTH + 0.1
+LINE_SH_LOW = LINE_PLATE_UP - 0.15
+LINE_RST_HIGH = LINE_PLATE_UP + 0.1
+LINE_RESELECT = LINE_PLATE_UP + 0.3
+LINE_PHI_COL_HIGH = LINE_PLATE_UP + 0.6
+LINE_STROBE_HIGH = LINE_PHI_COL_HIGH + 0.8
+LINE_STROBE_LOW = LINE_STROBE_HIGH + 0.1
+LINE_AMP_RESET = LINE_STROBE_LOW + 0.02
+LINE_ROW_OFF = LINE_AMP_RESET + 0.05
+LINE = LINE_STROBE_HIGH + 0.2
+LINE_CLOCK_LOW = LINE_PHI_COL_HIGH - 0.5   # clk rises at the end of a trim line
 
 
 class Phase:
@@ -76,7 +80,8 @@ class Timeline:
             self.add(f"plate{row}", "{vplate}")
             self.add(f"rs{row}_n", "{vdd}")
             self.add(f"pd{row}", 0, kind="i")
-        # The amplifier starts in reset, because sum has no DC path otherwise
+        # The amplifier starts in reset with the column switch closed, because
+        # sum and the input capacitor have no DC path otherwise
         self.add("phi_rst", "{vdd}")
         self.add("phi_col", "{vdd}")
         self.add("strobe", 0)
@@ -95,12 +100,10 @@ class Timeline:
 
     def frame(self, label, start, currents):
         """Global reset, exposure and sample of every row."""
+        self["phi_col"].set(start, 0)
         for row in range(self.rows):
             self[f"rst{row}"].set(start + FRAME_RST_HIGH, "{vdd}")
-            self[f"plate{row}"].set(start + FRAME_RST_HIGH, 0)
-            self[f"sh{row}"].set(start + FRAME_SH_HIGH, "{vdd}")
             self[f"rst{row}"].set(start + FRAME_RST_LOW, 0)
-            self[f"sh{row}"].set(start + FRAME_SH_LOW, 0)
         light_on = start + FRAME_LIGHT_ON
         light_off = light_on + EXPOSURE
         for row, current in enumerate(currents):
@@ -109,6 +112,7 @@ class Timeline:
                 self[f"pd{row}"].set(light_off, 0)
         sample = light_off + 0.1
         for row in range(self.rows):
+            self[f"plate{row}"].set(sample, 0)
             self[f"sh{row}"].set(sample, "{vdd}")
             self[f"sh{row}"].set(sample + SAMPLE_LENGTH, 0)
             self[f"plate{row}"].set(sample + SAMPLE_LENGTH + 0.1, "{vplate}")
@@ -122,14 +126,13 @@ class Timeline:
         """One double-sampled read of a row, rewriting its reset level."""
         select = self[f"rs{row}_n"]
         select.set(start, 0)
-        self["phi_col"].set(start, "{vdd}")
-        self["phi_rst"].set(start, "{vdd}")
+        self["phi_col"].set(start + LINE_PHI_COL_HIGH_SIGNAL, "{vdd}")
         self["phi_rst"].set(start + LINE_PHI_RST_LOW, 0)
         self["phi_col"].set(start + LINE_PHI_COL_LOW, 0)
-        select.set(start + LINE_DESELECT, "{vdd}")
-        self[f"plate{row}"].set(start + LINE_DESELECT, 0)
-        self[f"sh{row}"].set(start + LINE_SH_HIGH, "{vdd}")
+        self[f"plate{row}"].set(start + LINE_PLATE_DOWN, 0)
         self[f"rst{row}"].set(start + LINE_RST_LOW, 0)
+        self[f"sh{row}"].set(start + LINE_SH_HIGH, "{vdd}")
+        select.set(start + LINE_DESELECT, "{vdd}")
         self[f"sh{row}"].set(start + LINE_SH_LOW, 0)
         self[f"plate{row}"].set(start + LINE_PLATE_UP, "{vplate}")
         self[f"rst{row}"].set(start + LINE_RST_HIGH, "{vdd}")
@@ -137,6 +140,8 @@ class Timeline:
         self["phi_col"].set(start + LINE_PHI_COL_HIGH, "{vdd}")
         self["strobe"].set(start + LINE_STROBE_HIGH, "{vdd}")
         self["strobe"].set(start + LINE_STROBE_LOW, 0)
+        self["phi_rst"].set(start + LINE_AMP_RESET, "{vdd}")
+        self["phi_col"].set(start + LINE_AMP_RESET, 0)
         select.set(start + LINE_ROW_OFF, "{vdd}")
         if clocked:
             self["clk"].set(start + LINE_CLOCK_LOW, 0)
@@ -160,7 +165,8 @@ class Timeline:
 # SCENARIOS
 
 def channel(light):
-    """Power-up trim, a fresh dark frame for the offset, a lit two-pixel frame."""
+    """Power-up frame, a fresh dark frame at the starting code, the trim search, a
+    fresh dark frame for the offset and a lit two-pixel frame."""
     timeline = Timeline(rows=2)
     timeline["rst_n"].set(0.1, 0)
     timeline["rst_n"].set(0.6, "{vddl}")
@@ -169,6 +175,9 @@ def channel(light):
     # clocks the trim logic, which takes no decision on it.
     time = timeline.line("discard", time, 0, clocked=True)
     time = timeline.line("discard1", time, 1)
+    # A fresh dark frame read at the starting code gives the untrimmed offset.
+    time = timeline.frame("before", time, [0, 0])
+    time = timeline.line("before", time, 0)
     for decision in range(1, 7):
         time = timeline.line(f"trim{decision}", time, 0, clocked=True)
     time = timeline.frame("fresh", time, [0, 0])
@@ -192,14 +201,32 @@ def inl(light):
     return timeline, time
 
 
+def hold(light, wait_us=1000.0):
+    """A dark and a lit pixel read on the first line after the sample, and a
+    second pair with the same light read after a hold of wait_us."""
+    timeline = Timeline(rows=4)
+    time = timeline.frame("dark", 0.5, [0] * 4)
+    for row in range(4):
+        time = timeline.line(f"discard{row}", time, row)
+    currents = [0, 0, light[0], light[0]]
+    time = timeline.frame("lit", time, currents)
+    time = timeline.line("first_dark", time, 0)
+    time = timeline.line("first_lit", time, 2)
+    sample_end = dict(timeline.marks)["lit_sample_end"]
+    time = max(time, sample_end + wait_us)
+    time = timeline.line("held_dark", time, 1)
+    time = timeline.line("held_lit", time, 3)
+    return timeline, time
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("scenario", choices=("channel", "inl"))
+    parser.add_argument("scenario", choices=("channel", "inl", "hold"))
     parser.add_argument("--light", type=float, nargs="+", required=True,
                         help="photocurrent of each row in A")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
-    scenario = {"channel": channel, "inl": inl}[args.scenario]
+    scenario = {"channel": channel, "inl": inl, "hold": hold}[args.scenario]
     timeline, stop = scenario(args.light)
     header = (f"Generated by scripts/phases.py {args.scenario} --light "
               + " ".join(f"{current:g}" for current in args.light)

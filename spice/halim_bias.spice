@@ -1,4 +1,4 @@
-.subckt halim_bias vdd vss vbn vbp vbnc vbpc
+.subckt halim_bias vdd vss vbn vbl vbp vbnc vbpc
 
 * BETA MULTIPLIER
 xmn1 vbn vbn vss vss sg13_hv_nmos w=2u l=2u       ; reference diode of the vbn mirror, 10 uA
@@ -10,8 +10,12 @@ xr1 nr vss vss rppd w=1u l=72u                    ; sets 10 uA at tt, wide to ke
 * CASCODE GATES
 xmp3 vbnc vbp vdd vdd sg13_hv_pmos w=2u l=2u      ; quarter of xmp2, 2.5 uA
 xmn3 vbnc vbnc vss vss sg13_hv_nmos w=1u l=8u     ; weak diode puts vbnc a Vov above the cascode Vgs
-xmn4 vbpc vbn vss vss sg13_hv_nmos w=1u l=8u      ; an eighth of xmn1, about 1.2 uA
-xmp4 vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=13u    ; weak diode leaves room for the top sources
+xmn4 vbpc vbn vss vss sg13_hv_nmos w=4u l=8u      ; half of xmn1, about 5 uA, so vbpc falls from vdd quickly at power-up
+xmp4 vbpc vbpc vdd vdd sg13_hv_pmos w=4u l=13u    ; weak diode leaves room for the top sources
+
+* PIXEL LOAD GATE
+xmp5 vbl vbp vdd vdd sg13_hv_pmos w=2u l=2u       ; quarter of xmp2, 2.5 uA
+xmn5 vbl vbl vss vss sg13_hv_nmos w=20u l=2u      ; 1.25 x the 16/2 pixel load, so each load carries 2 uA in weak inversion
 
 * START-UP
 * The pull-up is a long, weak PMOS, so the start-up costs about 1.2 uA once the core runs.
@@ -22,4 +26,5 @@ xms3 kick vss vdd vdd sg13_hv_pmos w=0.5u l=40u   ; weak pull-up on kick
 * WIRING
 xcbn vbn vss cparasitic c=20f
 xcbp vbp vss cparasitic c=20f
+xcbl vbl vss cparasitic c=20f
 .ends halim_bias

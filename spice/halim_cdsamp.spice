@@ -1,7 +1,7 @@
 .subckt halim_cdsamp vdd vss col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc
 
 * COLUMN SOURCE
-xmcol col vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=4              ; 4 x the vbp reference, 40 uA, Vdsat near 0.3 V
+xmcol col vbp vdd vdd sg13_hv_pmos w=48u l=2u ng=6              ; 6 x the vbp reference, 60 uA for the pixel follower's gm
 
 * CONTROL INVERTERS
 xmip_col phi_col_n phi_col vdd vdd sg13_hv_pmos w=2u l=0.45u
@@ -81,13 +81,10 @@ xmnc_r out vbnc sink_right vss sg13_hv_nmos w=20u l=1u ng=2
 xmsink_l sink_left mirror vss vss sg13_hv_nmos w=20u l=1u ng=2   ; low Vov for room at 0.8 V, short for a high mirror pole
 xmsink_r sink_right mirror vss vss sg13_hv_nmos w=20u l=1u ng=2
 
-* CASCODE DECOUPLING
-xcdec_n vbnc vss cap_cmim w=14u l=14u
-xcdec_p vdd vbpc cap_cmim w=14u l=14u
-
-* WIRING
-xcw_sum sum vss cparasitic c=20f
-xcw_colin colin vss cparasitic c=10f
-xcw_fold_l fold_left vss cparasitic c=5f
-xcw_fold_r fold_right vss cparasitic c=5f
+* BIAS DECOUPLING
+* The OTA's slewing kicks the bias lines through the mirror gates, and vbp moves the column source.
+xcdec_n vbn vss cap_cmim w=40u l=40u                           ; 2.4 pF
+xcdec_p vdd vbp cap_cmim w=40u l=40u
+xcdec_nc vbnc vss cap_cmim w=40u l=40u
+xcdec_pc vdd vbpc cap_cmim w=40u l=40u
 .ends halim_cdsamp

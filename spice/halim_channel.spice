@@ -2,11 +2,11 @@
 + phi_rst phi_col strobe cmp trim0 trim1 trim2 trim3 trim4 trim5 gsel0 gsel1 gsel2 out
 
 * BIAS
-xbias vdd vss vbn vbp vbnc vbpc halim_bias
+xbias vdd vss vbn vbl vbp vbnc vbpc halim_bias
 
 * PIXELS AND COLUMN
-xpix0 vdd vss pd0 vmid rst0 sh0 plate0 rs0_n col vbn halim_pixel
-xpix1 vdd vss pd1 vmid rst1 sh1 plate1 rs1_n col vbn halim_pixel
+xpix0 vdd vss pd0 vmid rst0 sh0 plate0 rs0_n col vbl halim_pixel
+xpix1 vdd vss pd1 vmid rst1 sh1 plate1 rs1_n col vbl halim_pixel
 xcolumn col vdd vss halim_column
 
 * CHARGE AMPLIFIER AND TRIM

@@ -2,17 +2,19 @@
 
 * PREAMP BIAS
 xpref pref pref vdd vdd sg13_hv_pmos w=10u l=2u             $ 1:2 with the tail
-xrtop pref vcas vss rhigh w=0.5u l=114u                      $ sets about 5 uA
-xrbot vcas vss vss rhigh w=0.5u l=38u                        $ taps 0.55 V for the cascode gates
+xrtop pref vcas vss rhigh w=0.5u l=130u                      $ sets about 5 uA
+xrbot vcas vss vss rhigh w=0.5u l=22u                        $ taps 0.36 V, so the cascodes stay saturated over the 0.8 V loads
 
 * PREAMP
 xptail ps pref vdd vdd sg13_hv_pmos w=20u l=2u ng=2          $ low overdrive, saturated at 3.0 V
-xpinp dp inp ps ps sg13_hv_pmos w=50u l=3u ng=4              $ 150 um2 for 0.37 mV sigma per device
-xpinn dn inn ps ps sg13_hv_pmos w=50u l=3u ng=4              $ matches xpinp
+xpinp dp inp ps ps sg13_hv_pmos w=64u l=3u ng=4              $ 192 um2 for 0.32 mV sigma per device, 0.3 pF on inp
+xpinn dn inn ps ps sg13_hv_pmos w=64u l=3u ng=4              $ matches xpinp
 xpcp on vcas dp vdd sg13_hv_pmos w=10u l=1u                  $ cascode, keeps the latch kick off inp
 xpcn op vcas dn vdd sg13_hv_pmos w=10u l=1u
-xpldp on on vss vss sg13_hv_nmos w=3u l=30u                  $ high overdrive sets the gain, 90 um2 for matching
-xpldn op op vss vss sg13_hv_nmos w=3u l=30u
+xpldp on vss vss rhigh w=1u l=114u                           $ 0.8 V at balance for a gain of 11, fast enough to recover from a 1 V input
+xpldn op vss vss rhigh w=1u l=114u
+xclamp_a on on op vss sg13_hv_nmos w=1u l=1u                  $ off at balance; limits on and op to about 1 V apart so the
+xclamp_b op op on vss sg13_hv_nmos w=1u l=1u                  $ cascodes stay saturated when out sits 1 V from inn
 
 * STROBE BUFFER
 xclkn clkb strobe vss vss sg13_hv_nmos w=2u l=0.5u
@@ -20,12 +22,12 @@ xclkp clkb strobe vdd vdd sg13_hv_pmos w=6u l=0.5u
 
 * STRONGARM
 xtail tail clkb vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2
-xinp xp op tail vdd sg13_hv_pmos w=12u l=2.5u ng=2           $ 30 um2, offset divided by the preamp gain
-xinn xn on tail vdd sg13_hv_pmos w=12u l=2.5u ng=2
+xinp xp op tail vdd sg13_hv_pmos w=24u l=2.5u ng=4           $ 60 um2, offset divided by the preamp gain
+xinn xn on tail vdd sg13_hv_pmos w=24u l=2.5u ng=4
 xlp a b xp vdd sg13_hv_pmos w=10u l=2u ng=2
 xln b a xn vdd sg13_hv_pmos w=10u l=2u ng=2
-xlna a b vss vss sg13_hv_nmos w=4u l=2u
-xlnb b a vss vss sg13_hv_nmos w=4u l=2u
+xlna a b vss vss sg13_hv_nmos w=8u l=4u                      $ 32 um2, the latch's largest offset term
+xlnb b a vss vss sg13_hv_nmos w=8u l=4u
 
 * PRECHARGE
 xrxp xp clkb vss vss sg13_hv_nmos w=1u l=0.5u

@@ -57,7 +57,10 @@ def test_channel_known_answer():
     assert figures["gain_pixel1"] == pytest.approx((1.8 - 1.4771) / 0.4)
     assert figures["readout_gain"] == pytest.approx(0.80725, abs=1e-6)
     assert figures["offset_mv"] == pytest.approx(2.1, abs=1e-6)
+    assert figures["offset_signed_mv"] == pytest.approx(2.1, abs=1e-6)
     assert figures["offset_before_mv"] == pytest.approx(12.3, abs=1e-6)
+    assert figures["out_min_v"] == pytest.approx(0.95)
+    assert figures["out_max_v"] == pytest.approx(1.83)
     assert figures["trim_code"] == 33
     assert figures["supply_ua"] == pytest.approx(240.0)
     assert figures["column_room_mv"] == pytest.approx(600.0)
@@ -66,10 +69,25 @@ def test_channel_known_answer():
 
 def test_channel_offset_sign_follows_output():
     samples = measure.parse_raw(read_case("channel_run.log"))
-    samples["out_trim1"] = 1.7877
+    samples["out_before"] = 1.7877
     assert measure.channel_figures(samples)["offset_before_mv"] == pytest.approx(-12.3, abs=1e-6)
     samples["out_offset"] = 1.7979
-    assert measure.channel_figures(samples)["offset_mv"] == pytest.approx(2.1, abs=1e-6)
+    figures = measure.channel_figures(samples)
+    assert figures["offset_mv"] == pytest.approx(2.1, abs=1e-6)
+    assert figures["offset_signed_mv"] == pytest.approx(-2.1, abs=1e-6)
+
+
+def test_channel_untrimmed_offset_reads_the_fresh_frame_not_a_trim_line():
+    samples = measure.parse_raw(read_case("channel_run.log"))
+    samples["out_trim1"] = 1.9
+    assert measure.channel_figures(samples)["offset_before_mv"] == pytest.approx(12.3, abs=1e-6)
+
+
+def test_channel_refuses_swapped_output_range():
+    samples = measure.parse_raw(read_case("channel_run.log"))
+    samples["out_min"], samples["out_max"] = samples["out_max"], samples["out_min"]
+    with pytest.raises(measure.MeasureError):
+        measure.channel_figures(samples)
 
 
 def test_channel_refuses_failed_meas():

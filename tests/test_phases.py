@@ -18,7 +18,8 @@ def make_variable(name):
     return match.group(1).split()
 
 
-@pytest.mark.parametrize("scenario, variable", [("channel", "CHANNEL_LIGHT"), ("inl", "INL_LIGHT")])
+@pytest.mark.parametrize("scenario, variable", [("channel", "CHANNEL_LIGHT"), ("inl", "INL_LIGHT"),
+                                                ("hold", "HOLD_LIGHT")])
 def test_committed_phases_match_generator(tmp_path, scenario, variable):
     output = tmp_path / "phases.inc"
     subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "phases.py"), scenario,
@@ -36,26 +37,59 @@ def test_edges_are_two_nanoseconds_and_ordered():
         phase.set(2.0, "{vdd}")
 
 
-def test_rst_falls_while_sh_is_high():
+def edges(points, before, after):
+    return [time for (time, level), (_, next_level) in zip(points, points[1:])
+            if level == before and next_level == after and time > 0]
+
+
+def test_rst_falls_while_sh_is_low_in_frames_and_rewrites():
     timeline, _ = phases.channel([8e-9, 4e-9])
     for row in (0, 1):
-        rst = timeline[f"rst{row}"].points
-        sh = timeline[f"sh{row}"].points
-        falls = [time for (time, level), (_, next_level) in zip(rst, rst[1:])
-                 if level == "{vdd}" and next_level == 0 and time > 0]
-        assert falls
+        falls = edges(timeline[f"rst{row}"].points, "{vdd}", 0)
+        assert len(falls) == 4 + (10 if row == 0 else 2)  # four frames and every line of the row
         for fall in falls:
-            assert level_at(sh, fall) == "{vdd}", f"row {row}: rst falls at {fall} with sh low"
+            assert level_at(timeline[f"sh{row}"].points, fall) == 0, f"row {row}: rst falls at {fall} with sh high"
 
 
-def test_row_is_deselected_when_rewrite_sh_falls():
+def test_row_is_deselected_when_sh_falls():
     timeline, _ = phases.channel([8e-9, 4e-9])
-    sh = timeline["sh0"].points
-    select = timeline["rs0_n"].points
-    falls = [time for (time, level), (_, next_level) in zip(sh, sh[1:]) if level == "{vdd}" and next_level == 0]
-    assert len(falls) == 2 * 3 + 9  # two in each frame, one in each line
+    falls = edges(timeline["sh0"].points, "{vdd}", 0)
+    assert len(falls) == 4 + 10  # one in each frame, one in each line of row 0
     for fall in falls:
-        assert level_at(select, fall) == "{vdd}"
+        assert level_at(timeline["rs0_n"].points, fall) == "{vdd}"
+
+
+def test_rewrite_float_age_matches_the_global_sample():
+    timeline, _ = phases.channel([8e-9, 4e-9])
+    plate = timeline["plate0"].points
+    select = timeline["rs0_n"].points
+    downs = edges(plate, "{vplate}", 0)
+    ups = edges(plate, 0, "{vplate}")
+    assert len(downs) == len(ups) == 14
+    frame_age = ups[0] - downs[0]
+    assert frame_age == pytest.approx((phases.SAMPLE_LENGTH + 0.1) * 1e-6)
+    rewrites = [(down, up) for down, up in zip(downs, ups) if level_at(select, down) == 0]
+    assert len(rewrites) == 10
+    for down, up in rewrites:
+        deselect = max(time for time in edges(select, 0, "{vdd}") if time < up)
+        assert up - deselect == pytest.approx(frame_age)
+
+
+def test_amplifier_is_reset_with_the_column_open_whenever_a_line_starts_or_ends():
+    timeline, stop = phases.channel([8e-9, 4e-9])
+    phi_rst = timeline["phi_rst"].points
+    phi_col = timeline["phi_col"].points
+    for row in (0, 1):
+        select = timeline[f"rs{row}_n"].points
+        starts = [time for time in edges(select, "{vdd}", 0)
+                  if level_at(select, time - 0.5e-6) == "{vdd}" and level_at(phi_rst, time) == "{vdd}"]
+        for change in edges(select, "{vdd}", 0) + edges(select, 0, "{vdd}"):
+            assert level_at(phi_col, change) == 0, f"row {row}: rs_n changes at {change} with phi_col high"
+        assert starts
+    lines = [time for name, time in ((name, time * 1e-6) for name, time in timeline.marks) if name.endswith("_end")]
+    for end in lines:
+        assert level_at(phi_rst, end) == "{vdd}"
+        assert level_at(phi_col, end) == 0
 
 
 def level_at(points, time):

@@ -29,3 +29,6 @@ The dark frame makes the bench read every pixel in the state it has after the po
 - The isolated-well follower together with about 0.25 V less on the column, for example from a wider PMOS follower.
 - A lower gate drive for the in-pixel load, so that it runs in weak inversion as the plan intended.
 - A signal-independent source level for the PMOS follower before the rewrite's reselect.
+
+## Fix
+The NMOS follower now sits in an isolated p-well tied to its source, the in-pixel load runs in weak inversion on vbl, and a bleed device keeps the follower tracking while sh is low (see follower-gate-coupling.md). The column source grew to 60 uA, which keeps 0.2 V or more of room at fs_hot. With the PMOS follower at 40/0.45 um the hold-to-column stage alone gave 0.81% at tt, from the short channel's output conductance, so the follower is 30/0.5 um (see pmos-follower-float-drift.md). The nine levels now span 0.8 V at the photodiode (7.2 nA for 3 us). The inl bench gave 0.66 to 0.78% over the five corners on the schematic before the layouts went in.

@@ -8,3 +8,6 @@ In the rewrite, rst fell 0.1 us after sh rose. A bright pixel's hold node starts
 
 ## Fix
 sh now rises at 0.75 us and rst falls at 0.95 us, with sh falling at 1.25 us, so the 0.5 us sh pulse is kept and the photodiode floats only after the hold node has settled. INL at tt fell to 1.29% in the same bench, still without the dark frame that the bench reads first today. The row-select turn-on still lifts the reset level by an amount that depends on the previous signal (see the inl row of the pending list).
+
+## Later change
+With the bleed device in the pixel the follower no longer floats while sh is low, so the rewrite now lets rst fall before sh rises, in the same order as the frame (see follower-gate-coupling.md).

@@ -47,3 +47,16 @@ Two more runs used the current bench at ss_cold (328 ns unchanged):
 
 ## With the real comparator and DAC
 The settle bench now loads out with halim_comparator (strobe low) and sum with halim_trimdac at mid-scale in place of the 0.3 pF and 0.13 pF stand-ins. The idle row-select wells also sit on the column since the linearity fix (0.5 pF). The CI run named in the README (schematic) gives 280 to 376 ns, with 336 ns at tt and the worst at ss_cold.
+
+## Fix
+The kept changes, each run with the settle bench at ss_cold on the schematic (`signoff sim`), were:
+
+| change | settle_ns at ss_cold |
+|---|---|
+| CI run of the first circuit | 376 |
+| 2.4 pF MIM decoupling on vbn, vbp, vbnc and vbpc, PMOS follower 20/0.45 um and row select 12/0.45 um | 221 |
+| comparator preamplifier with resistor loads and an output clamp (see comparator-preamp-recovery.md) | 208 |
+| column source at 60 uA, PMOS follower 40/0.45 um | 183 |
+| PMOS follower 30/0.5 um, for droop and INL (see pmos-follower-float-drift.md) | 191 |
+
+At fs_hot most of the remaining time after the decoupling was the comparator, not the column. The worst corner is now ss_cold, at 191 ns on the schematic, short of the 180 ns aim.
