@@ -12,7 +12,7 @@ CHANNEL_LIGHT := 7.2e-9 3.6e-9
 HOLD_LIGHT := 3.6e-9
 INL_LIGHT := 0 0.9e-9 1.8e-9 2.7e-9 3.6e-9 4.5e-9 5.4e-9 6.3e-9 7.2e-9
 
-.PHONY: all gds phases rtl venv channel hold-start test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
+.PHONY: all gds phases rtl venv channel hold-start records test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
 
 all: rtl
 
@@ -52,6 +52,23 @@ channel: rtl venv
 # The trim search from hold nodes at 0 V and at vdd
 hold-start: rtl venv
 	signoff sim $(CONFIG) channel --corner tt --samples 0 --at hold_start=0,3.3 --out build/signoff/hold-start
+
+# The crossings of the corner ranges, the comparator's spread at the extreme
+# corners and the 1 ms hold, each at the corners the README lists
+RECORDS := signoff sim bench/records.toml
+records: rtl venv gds
+	$(RECORDS) startup --corner ff_hot --at vdd=3.0 --out build/signoff/records-startup-ff-3v0
+	$(RECORDS) startup --corner ss_cold --at vdd=3.6 --out build/signoff/records-startup-ss-3v6
+	$(RECORDS) shifters --corner sf_cold --out build/signoff/records-shifters-sf_cold
+	$(RECORDS) shifters --corner fs_hot --out build/signoff/records-shifters-fs_hot
+	$(RECORDS) gain --corner ff_capwcs --out build/signoff/records-gain-ff_capwcs
+	$(RECORDS) settle --corner ff_capwcs --out build/signoff/records-settle-ff_capwcs
+	$(RECORDS) gain --corner ss_capbcs --out build/signoff/records-gain-ss_capbcs
+	$(RECORDS) settle --corner ss_capbcs --out build/signoff/records-settle-ss_capbcs
+	$(RECORDS) comparator --corner ss_cold --samples 30 --out build/signoff/records-comparator-ss_cold
+	$(RECORDS) comparator --corner ff_hot --samples 30 --out build/signoff/records-comparator-ff_hot
+	$(RECORDS) hold --corner ss_cold --out build/signoff/records-hold-ss_cold
+	$(RECORDS) hold --corner ff_hot --out build/signoff/records-hold-ff_hot
 
 # TESTS
 pytest: venv

@@ -35,6 +35,17 @@ xchannel vdd vddl 0 vmid pd0 pd1 rst0 rst1 sh0 sh1 plate0 plate1 rs0_n rs1_n
 + phi_rst phi_col strobe cmp trim0 trim1 trim2 trim3 trim4 trim5 gsel0 gsel1 gsel2 out halim_channel
 xadc out 0 cap_cmim w=25.82u l=25.82u
 
+* COLUMN SOURCE REPLICA
+* The amplifier is simulated from its extracted layout, whose devices are
+* renumbered, so the column source's saturation voltage is read from a copy of
+* it (same size as xmcol in halim_cdsamp) held at the same gate and drain
+* voltages. The copy has a supply of its own, so that it is not counted in
+* the supply current, and draws nothing from the channel.
+Vcolrep_supply colrep_vdd 0 {vdd}
+Bcolrep_gate colrep_gate 0 V=v(xchannel.vbp)
+Bcolrep_drain colrep_drain 0 V=v(xchannel.col)
+xcolrep colrep_drain colrep_gate colrep_vdd colrep_vdd sg13_hv_pmos w=48u l=2u ng=6
+
 * TRIM LOGIC
 Vgain1 gain1_drive 0 0
 Vgain0 gain0_drive 0 0
@@ -60,7 +71,7 @@ Rgsel0 gsel0_drive gsel0 1k
 .control
 set num_threads=1
 save out vmid pd0 pd1 xchannel.col cmp done trim0 trim1 trim2 trim3 trim4 trim5 vdd#branch vddl#branch
-save @n.xchannel.xamp.xmcol.nsg13_hv_pmos[vdss]
+save @n.xcolrep.nsg13_hv_pmos[vdss]
 tran 2n $&t_stop 0 20n
 
 * SAMPLES
@@ -70,7 +81,7 @@ let out_discard = 1e30
 meas tran out_discard find v(out) at=$&t_discard_output
 echo "raw out_discard $&out_discard"
 let out_before = 1e30
-meas tran out_before find v(out) at=$&t_before_output
+meas tran out_before find v(out) at=$&t_trim1_output
 echo "raw out_before $&out_before"
 let out_trim1 = 1e30
 meas tran out_trim1 find v(out) at=$&t_trim1_output
@@ -144,7 +155,7 @@ echo "raw trim5_level $&trim5_level"
 let done_level = 1e30
 meas tran done_level find v(done) at=$&t_offset_output
 echo "raw done_level $&done_level"
-let column_source_vdsat = @n.xchannel.xamp.xmcol.nsg13_hv_pmos[vdss]
+let column_source_vdsat = @n.xcolrep.nsg13_hv_pmos[vdss]
 let col_source_vdsat = 1e30
 meas tran col_source_vdsat find column_source_vdsat at=$&t_offset_reset
 echo "raw col_source_vdsat $&col_source_vdsat"

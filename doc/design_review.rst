@@ -1,7 +1,7 @@
 HALIM design review
 ===================
 
-The plan was reviewed against the specification before design work started, once for normal operation, once for limits and mode changes and once for its budgets. Every finding below came with a worked failing case. The plan was changed as shown and no limit of the specification was eased. A second reading of the plan found the two pixel-timing cases at the end of the table.
+The plan was reviewed against the specification before design work started, once for normal operation, once for limits and mode changes and once for its budgets. Every finding below came with a worked failing case. The plan was changed as shown and no limit of the specification was eased. A second reading of the plan found the two pixel-timing cases P1 and P2. The revision after the first circuit was reviewed again against the specification, with runs of the settle and noise benches on copies of the netlists, and gave R12 to R15.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed against the specification before design work started, once
      - A soft reset held high through the hold keeps charging the photodiode as Vt ln(t), so the reference of row 0 sits 146 to 184 mV below that of row 127 and falls under light (about 4% INL). Only the signal sample sees the falling edge of rst (about 30 mV of feedthrough), and one trim code cannot cancel an offset that depends on the row.
      - blocker
      - The pixel uses a hard reset to vrst (tied to vmid, 1.8 V), which erases history. rst falls before the exposure and again in the rewrite, so both samples carry the same edge, and rst is high only between samples.
-     - The channel bench prints offset_before_mv and trim_code at every corner. The line-0 against 1 ms hold comparison at ss_cold and ff_hot is not run yet and is listed as pending.
+     - The channel bench prints offset_before_mv and trim_code at every corner. ``make records`` runs the hold bench, which reads a dark and a lit pixel on the first line and 1 ms after the sample at ss_cold and ff_hot. It shows the 1 ms row 7 to 12 mV lower, which is unmet and listed as pending (see R12 and the PMOS follower note).
    * - R2
      - With a 20 uA follower in the level table and a reset level that tracked vdd, the 40 uA column source at fs_hot had only 0.06 to 0.15 V and fell into triode at the dark level (about 3.5% INL).
      - major
      - The hard reset removes the tracking and the levels were recomputed at 40 uA. The column tops out near 2.5 V, which leaves at least 0.44 V at 3.0 V.
-     - The channel bench prints column_room_mv (drain-source voltage of the column source above saturation at the dark level), which must be 50 mV or more. On the schematic fs_hot gives only 29 mV, because the column tops out at 2.6 V there, and this stays on the pending list.
+     - The channel bench prints column_room_mv (drain-source voltage of the column source above saturation at the dark level), which must be 50 mV or more. With the isolated-well follower, the 30/0.5 um PMOS follower and the 60 uA column source, the schematic channel runs gave 268 mV or more at fs_hot.
    * - R3
      - The settling budget summed to exactly 200 ns, mixed 128 and 250 rows and left out the comparator input. With them it reached 212 to 227 ns.
      - major
@@ -46,7 +46,7 @@ The plan was reviewed against the specification before design work started, once
      - The first trim decision reads a hold node that no frame has written (0 V after power-up), so the output sits at a rail and the MSB is forced. About half of the mismatch samples then end 14 to 15 mV off.
      - major
      - The trim starts with a dark frame and one discarded line, and the logic takes no decision on the discarded line.
-     - The channel bench sets the hold nodes by .ic from hold_start, and ``make hold-start`` runs it from 0 V and from vdd. The recorded run at tt ends at code 30 from both starts, with offsets of 1.27 and 1.23 mV. An earlier run, before every row was read once after the power-up frame, ended at 30 and 29, with the fifth decision within 0.3 mV of vmid. The logic bench that checks the discarded line is not built yet and is listed as pending.
+     - The channel bench sets the hold nodes by .ic from hold_start, and ``make hold-start`` runs it from 0 V and from vdd. The recorded run at tt ends at code 30 from both starts, with offsets of 1.27 and 1.23 mV. An earlier run, before every row was read once after the power-up frame, ended at 30 and 29, with the fifth decision within 0.3 mV of vmid. The logic bench that checks the discarded line is not built yet and is listed as pending. The hold-start run has not been repeated since the rewrite changed.
    * - R8
      - The stability row took the worst of the four gain settings and missed the reset phase, where the feedback factor is 1 through the reset switch. A 14 kOhm switch puts a pole below the 24 MHz crossover and leaves about 40 degrees.
      - major
@@ -56,7 +56,7 @@ The plan was reviewed against the specification before design work started, once
      - The start-up row settled against the run's own final value, so a bias stuck at zero passed. The channel had no real bias, and the named corner crossings were never run.
      - major
      - startup compares with a forced-start reference current from the same deck and prints the run length when the reference is never reached. halim_channel contains halim_bias. fs_hot runs at 3.0 V, and sf_cold at 3.6 V with vddl at 1.08 V.
-     - startup row at every corner. The planted fault that removes the start-up device is not built yet and is listed as pending.
+     - startup row at every corner, now with the bias loaded by the charge amplifier, the column and the pixels it drives. The planted fault bias_no_startup removes the start-up device and must fail it. ``make records`` runs the bias at ff, 70 C, 3.0 V and at ss, 0 C, 3.6 V.
    * - R10
      - The function rows had no mismatch, so the whole channel was never judged on a pattern readout with fixed-seed mismatch.
      - major
@@ -68,12 +68,32 @@ The plan was reviewed against the specification before design work started, once
      - R1 removes the feedthrough difference. The DAC reaches a 1.2 mV LSB through a series capacitor, has a half-LSB shift and spans +/- 38 mV.
      - The channel bench prints trim_code and offset_before_mv. The final code must never be 0 or 63 over the samples, and offset_before_mv must stay within 60% of the range.
    * - P1
-     - The global sample is stored with rs_n high, so the PMOS follower is off. Selecting the row turns it on at 40 uA and its gate couples about 15 fC onto the hold node, lifting it about 15 mV. A reset level rewritten with the row selected gets no lift, so a real frame reads about 15 mV high while trim lines, which read rewritten levels only, cancel it.
+     - The global sample is stored with rs_n high, so the PMOS follower is off. Selecting the row turns it on and its gate couples about 15 fC onto the hold node, lifting it about 15 mV. A reset level rewritten with the row selected gets no lift, so a real frame reads about 15 mV high while trim lines, which read rewritten levels only, cancel it.
      - major
-     - rs_n is high while sh falls in the rewrite, and the row is reselected before 2.0 us, so both samples see the same turn-on. The offset row reads the first line of a fresh dark frame.
-     - Channel bench timing, with offset_mv from the first read of a fresh dark frame. The bench reads every row once after the power-up frame, so no measured line is a row's first selection. The lift in the rewrite still depends on the previous signal of the row, which adds to the INL (see the pending list).
+     - Superseded by R12 and R14.
+     - See R12.
    * - P2
      - With sh low the in-pixel follower has no load, so its output creeps up by kT/q per e-fold of time, and its level when rst falls sets the charge left on the photodiode through the gate overlap. In a 128-row frame the last row rewrites 0.95 ms after the sample but is exposed 5 us after it, which gives about 5 mV of output offset that differs between rows.
      - major
-     - sh is held high, with the plate at the sampling level, across every falling edge of rst, before the exposure and in the rewrite. In the rewrite rst falls 0.2 us after sh rises, once the hold node has settled.
-     - Pixel and channel bench timing. The channel run on a row held for 1 ms is not run yet and is listed as pending.
+     - A 50 nA bleed device on vbl now keeps the follower conducting whenever sh is low, so its output never floats. rst falls with sh low in the frame and in the rewrite alike, and sh rises after it in both (see the note on the follower's gate coupling).
+     - Pixel and channel bench timing, checked by the phase generator's tests. The hold bench covers the 1 ms case (see R1).
+   * - R12
+     - A rewrite stored with the row selected carries no row-select turn-on lift, while a frame's first read carries all of it: 22 to 31 mV at gain 1 for a 20 um follower and 37 to 50 mV at 40 um, beyond the DAC's range once the untrimmed offset is added.
+     - blocker
+     - The rewrite writes the reset level with the row selected, so the follower's source starts from the same place whatever the previous signal was, then deselects the row before sh falls. Both samples are stored with the row deselected and phi_col low, and the row is selected again before phi_col rises.
+     - The channel bench prints offset_before_mv on a fresh frame at code 100000, trim_code and offset_signed_mv. Over the 45 schematic channel runs of the kept timing the code lay between 25 and 32 and the untrimmed offset between -6.2 and +2.2 mV. The mean of offset_signed_mv was +1.3 mV against the 1.2 mV asked, which is unmet and listed as pending.
+   * - R13
+     - No listed settling lever alone reached the goal, and the nearest broke other rows: a 40 um follower quadruples the lift, an 80 uA column source takes the column room, and halving Cin raises the noise estimate to 1.14 mV rms.
+     - major
+     - Cin stays at 2 pF. The bias lines get 2.4 pF of MIM decoupling each, the comparator's preamplifier no longer loads out with a slow node, the column source runs at 60 uA, and the PMOS follower is 30/0.5 um, whose W/L of 60 gives the gm with 15 um2 of gate.
+     - The settle row at every corner (183 ns at ss_cold with the pixel and amplifier extracted, in a ``signoff sim`` run), and the inl, droop, noise and supply rows and column_room_mv at their worst corners. The attempts are in the notes on settling, the comparator and the PMOS follower.
+   * - R14
+     - Fresh dark frames for the six trim decisions would add 46 to 69 us to each channel run and push CI past 30 minutes.
+     - major
+     - The rewrite is timed like the global sample: the plate is down for 1.6 us with the row deselected in both. The global sample is 1.5 us, with the in-pixel load at 2 uA so that a bright node still slews in time. The channel run grew from 57 to 78 us, including one more fresh frame for offset_before_mv.
+     - The channel bench at tt (one schematic run per timing, recorded in the note on the rewrite's float age) and the phase generator's test of equal float ages. The 0.3 mV match between a rewrite and a first read is not reached at every corner (see R12).
+   * - R15
+     - Halving Cf with a halved series capacitor does not keep a 1.2 mV LSB, because the series node carries 63 units and 10 fF of wiring.
+     - minor
+     - Does not apply, since Cin and Cf keep their size.
+     - The trimdac bench at tt prints the LSB: 2.42 fC at the summing node, 1.2 mV at the output at gain 1.

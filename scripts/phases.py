@@ -14,6 +14,7 @@ FRAME_RST_LOW = 0.8
 FRAME_LIGHT_ON = 1.2
 EXPOSURE = 3.0
 SAMPLE_LENGTH = 1.5    # global sh pulse, with the plate at the sampling level
+TRIM_EXPOSURE = 0.5    # dark frames of the trim search
 FRAME_LENGTH = FRAME_LIGHT_ON + EXPOSURE + 0.1 + SAMPLE_LENGTH + 0.3
 
 # LINE TIMING (offsets in us from the line start)
@@ -98,14 +99,14 @@ class Timeline:
     def mark(self, name, time_us):
         self.marks.append((name, time_us))
 
-    def frame(self, label, start, currents):
+    def frame(self, label, start, currents, exposure=EXPOSURE):
         """Global reset, exposure and sample of every row."""
         self["phi_col"].set(start, 0)
         for row in range(self.rows):
             self[f"rst{row}"].set(start + FRAME_RST_HIGH, "{vdd}")
             self[f"rst{row}"].set(start + FRAME_RST_LOW, 0)
         light_on = start + FRAME_LIGHT_ON
-        light_off = light_on + EXPOSURE
+        light_off = light_on + exposure
         for row, current in enumerate(currents):
             if current:
                 self[f"pd{row}"].set(light_on, current)
@@ -120,7 +121,7 @@ class Timeline:
         self.mark(f"{label}_exposure_start", start + FRAME_LIGHT_ON - 0.05)
         self.mark(f"{label}_exposure_end", sample - 0.05)
         self.mark(f"{label}_sample_end", sample + SAMPLE_LENGTH)
-        return start + FRAME_LENGTH
+        return start + FRAME_LENGTH - EXPOSURE + exposure
 
     def line(self, label, start, row, clocked=False):
         """One double-sampled read of a row, rewriting its reset level."""
@@ -165,8 +166,8 @@ class Timeline:
 # SCENARIOS
 
 def channel(light):
-    """Power-up frame, a fresh dark frame at the starting code, the trim search, a
-    fresh dark frame for the offset and a lit two-pixel frame."""
+    """Power-up frame, the trim search on fresh dark frames, a fresh dark frame for
+    the offset and a lit two-pixel frame."""
     timeline = Timeline(rows=2)
     timeline["rst_n"].set(0.1, 0)
     timeline["rst_n"].set(0.6, "{vddl}")
@@ -175,10 +176,11 @@ def channel(light):
     # clocks the trim logic, which takes no decision on it.
     time = timeline.line("discard", time, 0, clocked=True)
     time = timeline.line("discard1", time, 1)
-    # A fresh dark frame read at the starting code gives the untrimmed offset.
-    time = timeline.frame("before", time, [0, 0])
-    time = timeline.line("before", time, 0)
+    # Each decision reads the first line of a fresh dark frame, as the offset
+    # row does, so the search sees what a frame's first read sees. The first
+    # of them, at the starting code, gives the untrimmed offset.
     for decision in range(1, 7):
+        time = timeline.frame(f"dark{decision}", time, [0, 0], exposure=TRIM_EXPOSURE)
         time = timeline.line(f"trim{decision}", time, 0, clocked=True)
     time = timeline.frame("fresh", time, [0, 0])
     time = timeline.line("offset", time, 0)

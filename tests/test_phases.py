@@ -46,7 +46,7 @@ def test_rst_falls_while_sh_is_low_in_frames_and_rewrites():
     timeline, _ = phases.channel([8e-9, 4e-9])
     for row in (0, 1):
         falls = edges(timeline[f"rst{row}"].points, "{vdd}", 0)
-        assert len(falls) == 4 + (10 if row == 0 else 2)  # four frames and every line of the row
+        assert len(falls) == 9 + (9 if row == 0 else 2)  # nine frames and every line of the row
         for fall in falls:
             assert level_at(timeline[f"sh{row}"].points, fall) == 0, f"row {row}: rst falls at {fall} with sh high"
 
@@ -54,7 +54,7 @@ def test_rst_falls_while_sh_is_low_in_frames_and_rewrites():
 def test_row_is_deselected_when_sh_falls():
     timeline, _ = phases.channel([8e-9, 4e-9])
     falls = edges(timeline["sh0"].points, "{vdd}", 0)
-    assert len(falls) == 4 + 10  # one in each frame, one in each line of row 0
+    assert len(falls) == 9 + 9  # one in each frame, one in each line of row 0
     for fall in falls:
         assert level_at(timeline["rs0_n"].points, fall) == "{vdd}"
 
@@ -65,14 +65,27 @@ def test_rewrite_float_age_matches_the_global_sample():
     select = timeline["rs0_n"].points
     downs = edges(plate, "{vplate}", 0)
     ups = edges(plate, 0, "{vplate}")
-    assert len(downs) == len(ups) == 14
+    assert len(downs) == len(ups) == 18
     frame_age = ups[0] - downs[0]
     assert frame_age == pytest.approx((phases.SAMPLE_LENGTH + 0.1) * 1e-6)
     rewrites = [(down, up) for down, up in zip(downs, ups) if level_at(select, down) == 0]
-    assert len(rewrites) == 10
+    assert len(rewrites) == 9
     for down, up in rewrites:
         deselect = max(time for time in edges(select, 0, "{vdd}") if time < up)
         assert up - deselect == pytest.approx(frame_age)
+
+
+def test_every_trim_decision_reads_a_fresh_dark_frame():
+    timeline, _ = phases.channel([8e-9, 4e-9])
+    marks = dict(timeline.marks)
+    clock = timeline["clk"].points
+    rises = edges(clock, 0, "{vddl}")
+    assert len(rises) == 7  # the discarded line and six decisions
+    for decision in range(1, 7):
+        frame_end = marks[f"dark{decision}_sample_end"]
+        line_start = marks[f"trim{decision}_start"]
+        assert 0 < line_start - frame_end < 1.0
+        assert marks.get(f"dark{decision}_exposure_start") is not None
 
 
 def test_amplifier_is_reset_with_the_column_open_whenever_a_line_starts_or_ends():

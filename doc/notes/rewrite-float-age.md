@@ -18,3 +18,6 @@ Channel bench at tt, schematic, one run each.
 
 ## Fix
 The plate now steps down when the global sample starts, and the rewrite deselects the row as long before the plate steps up as the plate is down in the global sample. To keep the channel bench short, the global sample is 1.5 us, with the in-pixel load doubled to 2 uA so that a bright hold node still slews within it. The channel bench at tt then gave 0.36 mV. A test of the phase generator checks that both ages are equal.
+
+## With the layouts extracted
+With the pixel and the amplifier extracted, the same timing gave trimmed offsets of -2.6 to -6.7 mV over 40 channel runs (5 corners, 8 samples each, a full `signoff run` of the configuration before it was stopped), so a frame's first read then sat about 4.5 mV below a rewrite, against +1.4 mV on the schematic. The extracted netlist flags its devices as drawn, which takes the PMOS follower's overlap capacitance out of the model, and the match between the two reads moved with it. We could not show the matched rewrite within 0.3 mV, so each of the six trim decisions now reads the first line of a fresh dark frame, with a 0.5 us exposure, and the untrimmed offset is read on the first of them at the starting code. This lengthens the channel run from 78 to 89 us.
