@@ -46,7 +46,7 @@ The plan was reviewed against the specification before design work started, once
      - The first trim decision reads a hold node that no frame has written (0 V after power-up), so the output sits at a rail and the MSB is forced. About half of the mismatch samples then end 14 to 15 mV off.
      - major
      - The trim starts with a dark frame and one discarded line, and the logic takes no decision on the discarded line.
-     - The channel bench sets the hold nodes by .ic from hold_start, and ``make hold-start`` runs it from 0 V and from vdd. The recorded run at tt ends at code 30 from both starts, with offsets of 1.27 and 1.23 mV. An earlier run, before every row was read once after the power-up frame, ended at 30 and 29, with the fifth decision within 0.3 mV of vmid. The logic bench that checks the discarded line is not built yet and is listed as pending. The hold-start run has not been repeated since the rewrite changed.
+     - The channel bench sets the hold nodes by .ic from hold_start, and ``make hold-start`` runs it from 0 V and from vdd. With the trim on fresh dark frames and the layouts extracted, the run at tt (listed in the README) ended at codes 27 and 26, one LSB apart, because the sixth decision read within 0.2 mV of vmid in both (offsets 0.1 and 1.1 mV). The first circuit's runs ended at 30 from both starts. The logic bench that checks the discarded line is not built yet and is listed as pending.
    * - R8
      - The stability row took the worst of the four gain settings and missed the reset phase, where the feedback factor is 1 through the reset switch. A 14 kOhm switch puts a pole below the 24 MHz crossover and leaves about 40 degrees.
      - major
@@ -81,7 +81,7 @@ The plan was reviewed against the specification before design work started, once
      - A rewrite stored with the row selected carries no row-select turn-on lift, while a frame's first read carries all of it: 22 to 31 mV at gain 1 for a 20 um follower and 37 to 50 mV at 40 um, beyond the DAC's range once the untrimmed offset is added.
      - blocker
      - The rewrite writes the reset level with the row selected, so the follower's source starts from the same place whatever the previous signal was, then deselects the row before sh falls. Both samples are stored with the row deselected and phi_col low, and the row is selected again before phi_col rises.
-     - The channel bench prints offset_before_mv on a fresh frame at code 100000, trim_code and offset_signed_mv. Over the 45 schematic channel runs of the kept timing the code lay between 25 and 32 and the untrimmed offset between -6.2 and +2.2 mV. The mean of offset_signed_mv was +1.3 mV against the 1.2 mV asked, which is unmet and listed as pending.
+     - The channel bench prints offset_before_mv on a fresh frame at code 100000, trim_code and offset_signed_mv, whose mean over the 41 runs must lie within 1.2 mV of zero. Figures are in the README under the CI run.
    * - R13
      - No listed settling lever alone reached the goal, and the nearest broke other rows: a 40 um follower quadruples the lift, an 80 uA column source takes the column room, and halving Cin raises the noise estimate to 1.14 mV rms.
      - major
@@ -90,8 +90,8 @@ The plan was reviewed against the specification before design work started, once
    * - R14
      - Fresh dark frames for the six trim decisions would add 46 to 69 us to each channel run and push CI past 30 minutes.
      - major
-     - The rewrite is timed like the global sample: the plate is down for 1.6 us with the row deselected in both. The global sample is 1.5 us, with the in-pixel load at 2 uA so that a bright node still slews in time. The channel run grew from 57 to 78 us, including one more fresh frame for offset_before_mv.
-     - The channel bench at tt (one schematic run per timing, recorded in the note on the rewrite's float age) and the phase generator's test of equal float ages. The 0.3 mV match between a rewrite and a first read is not reached at every corner (see R12).
+     - The rewrite is timed like the global sample: the plate is down for 1.6 us with the row deselected in both, and the global sample is 1.5 us with the in-pixel load at 2 uA. On the schematic this brought a rewrite within 0.4 mV of a first read at tt, but with the layouts extracted a first read sat about 4.5 mV below a rewrite. The match could not be shown, so each trim decision now reads the first line of a fresh dark frame with a 0.5 us exposure. The channel run is 89 us instead of 57 us, and CI takes longer than the 30 minutes aimed at (see the README).
+     - The channel bench at tt and a stopped full run with the layouts (recorded in the note on the rewrite's float age), the phase generator's tests of equal float ages and of a fresh frame before every decision, and the CI time in the README.
    * - R15
      - Halving Cf with a halved series capacitor does not keep a 1.2 mV LSB, because the series node carries 63 units and 10 fF of wiring.
      - minor

@@ -51,7 +51,8 @@ def main(argv=None):
     axes.axhline(vmid, color="grey", linewidth=0.5, linestyle="--")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("out (V)")
-    axes.set_title("halim_channel at tt, schematic: trim, dark line, two-pixel frame", fontsize=9)
+    axes.set_title("halim_channel at tt, pixel and amplifier extracted: trim, dark line, two-pixel frame",
+                   fontsize=9)
     figure.tight_layout()
     figure.savefig(png)
     print(f"wrote {png}")

@@ -11,3 +11,5 @@ Tracks were listed by the row that uses them, so sensitive nets ran side by side
 ## Fix
 
 We put vss or vdd tracks between out, col, vbp, the folding nodes and their former neighbours. After extraction out couples 5.1 fF to top4 and 3.8 fF to vbp, col 2.6 fF to vbp, and the folding nodes 9.5 fF to each other. The settle bench with the extracted amplifier gives 195 ns at ss_cold.
+
+These figures describe the layout before the column source grew to 60 uA. The later coupling through the vbp decoupling plate, and its shield, are in cdsamp-vbp-plate-coupling.md.

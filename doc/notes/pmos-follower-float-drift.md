@@ -20,3 +20,6 @@ Each row is the settle bench at ss_cold, the droop bench at ss_cold and fs_hot, 
 
 ## Fix
 The follower is 30/0.5 um. At 0.45 um the follower's output conductance bends the column over the swing, and at 0.6 um and above the gate area costs droop.
+
+## The 1 ms hold
+The hold bench (`make records`, pixel and amplifier extracted) reads one dark and one half-scale pixel on the first line after the sample and a second pair 1 ms later. At ss_cold the later dark pixel read 9.5 mV lower and the lit one 6.9 mV lower; at ff_hot 11.7 and 9.0 mV. The droop bench shows at most 1.8 mV on the hold node itself, so most of this comes when the row is selected again: the follower's source has drifted for 1 ms instead of 1.6 us, and its jump back couples a different charge onto the hold node. A row read at the end of a 128-row frame therefore misses the 5 mV offset limit. This is still open. The levers we see are a smaller follower gate (which costs settling), or a device that parks the follower's source at a fixed level while the row is deselected.
