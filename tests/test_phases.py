@@ -89,20 +89,25 @@ def test_every_trim_decision_reads_a_fresh_dark_frame():
 
 
 def test_amplifier_is_reset_with_the_column_open_whenever_a_line_starts_or_ends():
-    timeline, stop = phases.channel([8e-9, 4e-9])
+    timeline, _ = phases.channel([8e-9, 4e-9])
     phi_rst = timeline["phi_rst"].points
     phi_col = timeline["phi_col"].points
     for row in (0, 1):
         select = timeline[f"rs{row}_n"].points
-        starts = [time for time in edges(select, "{vdd}", 0)
-                  if level_at(select, time - 0.5e-6) == "{vdd}" and level_at(phi_rst, time) == "{vdd}"]
         for change in edges(select, "{vdd}", 0) + edges(select, 0, "{vdd}"):
             assert level_at(phi_col, change) == 0, f"row {row}: rs_n changes at {change} with phi_col high"
-        assert starts
-    lines = [time for name, time in ((name, time * 1e-6) for name, time in timeline.marks) if name.endswith("_end")]
-    for end in lines:
-        assert level_at(phi_rst, end) == "{vdd}"
-        assert level_at(phi_col, end) == 0
+    marks = dict(timeline.marks)
+    lines = [name[:-len("_signal")] for name in marks if name.endswith("_signal")]
+    assert len(lines) == 11
+    for label in lines:
+        start, end = marks[f"{label}_start"] * 1e-6, marks[f"{label}_end"] * 1e-6
+        selects = [points for name, points in ((name, phase.points) for name, phase in timeline.phases.items())
+                   if name.startswith("rs") and start in edges(points, "{vdd}", 0)]
+        assert len(selects) == 1, f"{label}: no row is selected when the line starts"
+        row_off = max(time for time in edges(selects[0], 0, "{vdd}") if start < time <= end)
+        for time in (start, row_off, end):
+            assert level_at(phi_rst, time) == "{vdd}", f"{label}: amplifier out of reset at {time}"
+            assert level_at(phi_col, time) == 0, f"{label}: column switch closed at {time}"
 
 
 def level_at(points, time):
