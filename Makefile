@@ -12,7 +12,7 @@ CHANNEL_LIGHT := 7.2e-9 3.6e-9
 HOLD_LIGHT := 3.6e-9
 INL_LIGHT := 0 0.9e-9 1.8e-9 2.7e-9 3.6e-9 4.5e-9 5.4e-9 6.3e-9 7.2e-9
 
-.PHONY: all gds phases rtl venv channel hold-start records test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
+.PHONY: all gds phases rtl venv channel hold-start records model model-records logic-bench logic-reset logic-flow plots test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
 
 all: rtl
 
@@ -47,6 +47,31 @@ $(addprefix sim-,$(BENCHES)): sim-%: rtl venv
 channel: rtl venv
 	signoff sim $(CONFIG) channel --corner $(CORNER) --samples 0
 	$(PYTHON) scripts/channel_report.py build/signoff/halim.sim.channel/spec/channel/$(CORNER) doc/channel_out.png
+
+# BEHAVIOURAL MODEL
+# The model runs its own block decks (model/decks) through signoff at one corner,
+# then reads the gain at setting 4 once more on transistors.
+model: rtl venv gds
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# The model at every corner, its table of figures and its curves at tt
+MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+model-records: rtl venv gds
+	@set -e; for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/signoff/model-$$corner; \
+	done
+	$(PYTHON) model/report.py build/signoff --table doc/model_corners.md \
+	  --transfer doc/transfer_curve.png --ptc doc/photon_transfer.png
+
+# LOGIC CHECKS
+logic-bench:
+	bash scripts/logic_bench.sh bench
+
+logic-reset:
+	bash scripts/logic_bench.sh reset
+
+logic-flow: venv
+	$(PYTHON) scripts/logic_flow.py
 
 # RECORDED RUNS
 # The trim search from hold nodes at 0 V and at vdd
@@ -94,3 +119,4 @@ phases:
 	python3 scripts/phases.py channel --light $(CHANNEL_LIGHT) -o bench/channel_phases.inc
 	python3 scripts/phases.py inl --light $(INL_LIGHT) -o bench/inl_phases.inc
 	python3 scripts/phases.py hold --light $(HOLD_LIGHT) -o bench/hold_phases.inc
+	python3 scripts/phases.py model -o model/decks/gain4_phases.inc

@@ -28,6 +28,14 @@ def test_committed_phases_match_generator(tmp_path, scenario, variable):
         assert handle.read() == output.read_text()
 
 
+def test_committed_model_phases_match_generator(tmp_path):
+    output = tmp_path / "phases.inc"
+    subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "phases.py"), "model", "-o", str(output)],
+                   check=True)
+    with open(os.path.join(ROOT, "model", "decks", "gain4_phases.inc")) as handle:
+        assert handle.read() == output.read_text()
+
+
 def test_edges_are_two_nanoseconds_and_ordered():
     phase = phases.Phase("sh0", 0)
     phase.set(1.0, "{vdd}")
