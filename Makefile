@@ -73,6 +73,10 @@ logic-reset:
 logic-flow: venv
 	$(PYTHON) scripts/logic_flow.py
 
+# DATASHEET PLOTS
+plots: venv gds
+	$(PYTHON) scripts/plots.py
+
 # RECORDED RUNS
 # The trim search from hold nodes at 0 V and at vdd
 hold-start: rtl venv
