@@ -4,7 +4,15 @@ HALIM hold: a row read on the first line after the sample against one read 1 ms 
 
 .include ../spice/halim_column.spice
 .include lib/photodiode.spice
-.include lib/latch_shunt.spice
+
+* The comparator's and the shifter's latches get a starting state. The 1 TOhm
+* shunt that the short benches use would drain about 10 mV from a 1 pF hold
+* node in 1 ms. Without any shunt the operating point fails at ff_hot, so a
+* 10 TOhm shunt is used: it still moves a dark hold node by about 1 mV in 1 ms
+* (0.1 mV at 100 TOhm, where ss_cold converges), so the figures here bound the
+* pixel's own hold error from above.
+.nodeset v(decision)=0 v(xcmp.qb)={vdd} v(xlsdn.n1)={vddl} v(xlsdn.n2)=0
+.option rshunt=1e13
 .include hold_phases.inc
 
 * SUPPLIES AND REFERENCE

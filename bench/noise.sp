@@ -36,8 +36,9 @@ xpd pd 0 halim_photodiode
 Iprobe 0 pd dc 0 ac 0
 * The photodiode floats while rst is low, and the summing node while phi_rst
 * is low. These inductors give each its level in the operating point (the
-* dark photodiode at vrst, the summing node at the OTA's reference) and are
-* open above 1 kHz, where the noise is integrated: 6 TOhm at 1 kHz.
+* dark photodiode at vrst, the summing node closed around the OTA so that out
+* settles at its reference level) and are open above 1 kHz, where the noise is
+* integrated: 6 TOhm at 1 kHz.
 Lpd_dc vmid pd 1e9
 xbias vdd 0 vbn vbl vbp vbnc vbpc halim_bias
 xpix vdd 0 pd vmid rst sh plate rs_n col vbl halim_pixel
@@ -46,7 +47,18 @@ xcolumn col vdd 0 halim_column
 * CHARGE AMPLIFIER AT GAIN 1, TRIM AT MID-SCALE
 xamp vdd 0 col out sum vmid phi_rst phi_col vdd vdd vdd vbn vbp vbnc vbpc halim_cdsamp
 xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
-Lsum_dc vmid sum 1e9
+Lloop_dc out sum 1e9
+
+* HOLD NODE
+* In the read phases the hold node floats at DC, and its operating point would
+* collapse toward 0 V. This inductor gives it the boosted dark level, the level
+* sampled in the first phase plus 0.98 of the plate step (1 pF against about
+* 20 fF of device and wiring capacitance); Rhold_dc opens it while sampling.
+Lhold_dc xpix.hold hold_dc 1e9
+Rhold_dc hold_dc hold_level 1e15
+Vhold_level hold_level 0 1.5
+
+* LOADS
 xout_wire out 0 cparasitic c=150f
 xadc out 0 cap_cmim w=25.82u l=25.82u
 xcmp vdd 0 out vmid strobe decision halim_comparator
@@ -57,6 +69,8 @@ xcmp_buf cmp decision_lv vddl 0 sg13g2_buf_1
 set num_threads=1
 op
 echo "raw temp_c $&@rmid[temp]"
+let level = v(xpix.hold) + 0.98 * vplate_value
+set hold_read = "$&level"
 
 * GLOBAL SAMPLE
 * rst low, sh high, plate at the sampling level, row deselected. The noise
@@ -76,6 +90,8 @@ alter iprobe acmag = 0
 * COLUMN SAMPLE ON CIN
 * rst high, sh low, plate at the readout level, row selected, phi_col and
 * phi_rst high. Cin keeps the noise across it when phi_col falls.
+alter vhold_level dc = $hold_read
+alter rhold_dc = 1
 alter vrst dc = $&vdd_value
 alter vsh dc = 0
 alter vplate dc = $&vplate_value
@@ -92,8 +108,8 @@ echo "raw column_gain $&column_gain"
 alter vplate acmag = 0
 
 * AMPLIFY
-* phi_rst low. The summing node keeps its DC level through the open reset
-* switch, so the operating point is that of the settled output.
+* phi_rst low. Lloop_dc keeps out at its reset level in the operating point,
+* as after a dark read.
 alter vphi_rst dc = 0
 op
 noise v(out) Vmid dec 20 1k 10g

@@ -46,7 +46,7 @@ The plan was reviewed against the specification before design work started, once
      - The first trim decision reads a hold node that no frame has written (0 V after power-up), so the output sits at a rail and the MSB is forced. About half of the mismatch samples then end 14 to 15 mV off.
      - major
      - The trim starts with a dark frame and one discarded line, and the logic takes no decision on the discarded line.
-     - The channel bench sets the hold nodes by .ic from hold_start, and ``make hold-start`` runs it from 0 V and from vdd. With the trim on fresh dark frames and the layouts extracted, the run at tt (listed in the README) ended at codes 27 and 26, one LSB apart, because the sixth decision read within 0.2 mV of vmid in both (offsets 0.1 and 1.1 mV). The first circuit's runs ended at 30 from both starts. The logic bench that checks the discarded line is not built yet and is listed as pending.
+     - The channel bench sets the hold nodes by .ic from hold_start, and ``make hold-start`` runs it from 0 V and from vdd. With the trim on fresh dark frames and the layouts extracted, the run at tt (listed in the README) ended at codes 27 and 26, one LSB apart, because the sixth decision read within 0.2 mV of vmid in both (offsets 0.1 and 1.1 mV). The first circuit's runs ended at 30 from both starts. The logic testbench (bench/logic/halim_ctrl_tb.sv) checks that the discarded line changes neither the code nor done, with cmp at 0 and at 1.
    * - R8
      - The stability row took the worst of the four gain settings and missed the reset phase, where the feedback factor is 1 through the reset switch. A 14 kOhm switch puts a pole below the 24 MHz crossover and leaves about 40 degrees.
      - major

@@ -11,8 +11,8 @@ xpinp dp inp ps ps sg13_hv_pmos w=64u l=3u ng=4              $ 192 um2 for 0.32 
 xpinn dn inn ps ps sg13_hv_pmos w=64u l=3u ng=4              $ matches xpinp
 xpcp on vcas dp vdd sg13_hv_pmos w=10u l=1u                  $ cascode, keeps the latch kick off inp
 xpcn op vcas dn vdd sg13_hv_pmos w=10u l=1u
-xpldp on vss vss rhigh w=1u l=114u                           $ 0.8 V at balance for a gain of 11, fast enough to recover from a 1 V input
-xpldn op vss vss rhigh w=1u l=114u
+xpldp on vss vss rhigh w=2u l=228u                           $ 0.8 V at balance for a gain of 10; twice the 1/114 um width to halve the load mismatch
+xpldn op vss vss rhigh w=2u l=228u
 xclamp_a on on op vss sg13_hv_nmos w=1u l=1u                  $ off at balance; limits on and op to about 1 V apart so the
 xclamp_b op op on vss sg13_hv_nmos w=1u l=1u                  $ cascodes stay saturated when out sits 1 V from inn
 
@@ -21,13 +21,13 @@ xclkn clkb strobe vss vss sg13_hv_nmos w=2u l=0.5u
 xclkp clkb strobe vdd vdd sg13_hv_pmos w=6u l=0.5u
 
 * STRONGARM
-xtail tail clkb vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2
-xinp xp op tail vdd sg13_hv_pmos w=24u l=2.5u ng=4           $ 60 um2, offset divided by the preamp gain
-xinn xn on tail vdd sg13_hv_pmos w=24u l=2.5u ng=4
-xlp a b xp vdd sg13_hv_pmos w=10u l=2u ng=2
-xln b a xn vdd sg13_hv_pmos w=10u l=2u ng=2
-xlna a b vss vss sg13_hv_nmos w=8u l=4u                      $ 32 um2, the latch's largest offset term
-xlnb b a vss vss sg13_hv_nmos w=8u l=4u
+xtail tail clkb vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4       $ scaled with the latch
+xinp xp op tail vdd sg13_hv_pmos w=48u l=2.5u ng=8           $ 120 um2; the latch terms, divided by the preamp gain, were 0.7 mV at ff_hot
+xinn xn on tail vdd sg13_hv_pmos w=48u l=2.5u ng=8
+xlp a b xp vdd sg13_hv_pmos w=20u l=2u ng=4                  $ doubled with the inputs, 0.34 mV before
+xln b a xn vdd sg13_hv_pmos w=20u l=2u ng=4
+xlna a b vss vss sg13_hv_nmos w=16u l=4u ng=2                $ 64 um2, 0.29 mV before
+xlnb b a vss vss sg13_hv_nmos w=16u l=4u ng=2
 
 * PRECHARGE
 xrxp xp clkb vss vss sg13_hv_nmos w=1u l=0.5u
