@@ -27,9 +27,11 @@ build/halim_ctrl.vvp: rtl/halim_ctrl.sv
 # Each script places the kit's PCells with klayout.db and writes the GDS named on its command line.
 gds: $(LAYOUTS:%=build/gds/%.gds)
 
+# The kit's PCell library writes preprocessed modules into the temporary folder
+# under fixed names and deletes them, so every build gets a folder of its own.
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	$(PYTHON_EXE) $< $@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) $< $@; status=$$?; rm -rf $$scratch; exit $$status
 
 # PYTHON
 venv: $(VENV)/.done

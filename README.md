@@ -42,24 +42,33 @@ Every figure below comes from the CI run listed under Runs, with halim_pixel and
 |---|---|---|---|
 | function_tt: readout gain, trim and two-pixel pattern at tt | 0.70 to 1.00 V/V | 0.964 V/V | tt |
 | function: the same at every corner, 8 mismatch samples each | 0.70 to 1.00 V/V | 0.954 to 0.971 V/V | ss_cold, sample 1 |
-| offset after trim at gain 1, magnitude | at most 5 mV | 1.92 mV | fs_hot, sample 1 |
+| offset after trim at gain 1, magnitude | at most 5 mV | 1.60 mV | ff_hot, sample 1 |
 | supply current at tt | at most 300 uA | 261 uA | tt |
 | hold droop over 1 ms at 70 C | at most 5 mV | 0.13 to 1.84 mV | ss_cold |
 | gain at setting 4 | 3.92 to 4.08 | 3.973 to 3.980 | ff_hot |
 | settling at gain 4 to 1 mV | at most 200 ns | 129 to 183 ns | ss_cold |
-| INL at gain 1 | at most 1% | 0.53 to 0.67% | ff_hot |
-| noise at the photodiode at 70 C, estimate | at most 1 mV rms | 0.73 to 0.76 mV rms | ss_cold |
-| loop phase margin, four gains and reset | at least 60 deg | 70.9 deg | fs_hot |
+| INL at gain 1 | at most 1% | 0.53 to 0.65% | ff_hot |
+| noise at the photodiode at 70 C, estimate | at most 1 mV rms | 0.634 to 0.641 mV rms | ff_hot |
+| loop phase margin, four gains and reset | at least 60 deg | 70.8 deg | fs_hot |
 | bias start-up | at most 10 us | 2.6 to 4.1 us | ss_cold |
-| comparator offset sigma, 30 samples (schematic) | at most 1 mV | 0.80 mV | tt |
+| comparator offset sigma, 30 samples (schematic) | at most 1 mV | 0.70 mV | tt |
+| model against transistors, gain at setting 4 | at most 1% | 0.02 to 0.21% | fs_hot |
+| the model's own amplifier gain at setting 4 (own row) | 3.92 to 4.08 | 3.981 | tt |
+| logic testbench failures | 0 | 0 | |
+| unknown outputs after reset (Icarus) | 0 | 0 | |
+| detailed-route violations of halim_ctrl | 0 | 0 | |
+| setup and hold slack, slow corner, 5% derate | at least 0 ns | 11.31 and 0.258 ns | |
+| setup and hold slack, fast corner, 5% derate | at least 0 ns | 11.60 and 0.079 ns | |
+
+The row model_amplifier_gain4 is the project's own. It holds the model's gain to the limits of the gain row, so that a slip in the drawn amplifier moves a figure of the model as well as the transistors' gain. The planted faults are all caught: bias_no_startup fails startup, ctrl_decision_bit fails logic_bench with 5409 failures, and cdsamp_cf1_unit (the gain-4 feedback unit entered and drawn at 11.91 um) fails gain4 at 4.29 and the model's gain at 4.30.
 
 The extracted netlists mark their devices as drawn (pre_layout=0), which takes part of the PMOS follower's overlap capacitance out of the model, and that capacitance carries the follower's drift onto the hold node. The droop deck on the pixel schematic gave 3.15 mV at ss_cold (a `signoff sim` run), still within 5 mV. Whether Magic's extraction supplies that overlap instead has not been checked.
 
-The stretch rows are missed: droop 1.84 mV against 1 mV at ss_cold, and noise 0.76 mV rms against 0.6 mV, which two hard resets alone (0.62 mV) put out of reach.
+The stretch rows are missed and gate nothing: droop 1.84 mV against 1 mV at ss_cold, and noise 0.641 mV rms against 0.6 mV. Two hard resets on the 28 fF photodiode node (0.58 mV at 70 C) and the two hold samples already give at least 0.61 mV.
 
-The channel run also prints the figures of the design review. Over the 41 channel runs the trim code lies between 23 and 29 (never 0 or 63), the untrimmed offset (offset_before_mv, on a fresh frame at code 100000) between -9.9 and -2.8 mV, and offset_signed_mv between -1.92 and +1.48 mV with a mean of +0.16 mV. The full-scale span at gain 1 is 0.756 to 0.769 V. The column source keeps at least 260 mV above saturation at the dark level (fs_hot, sample 2). After the power-up frame out stays between 1.06 and 1.95 V. Its top is a short kick of up to 0.15 V above vmid when Cin meets the column at the start of a reset read, and the lowest level is the full-scale pixel at gain 1. Supply current, judged at tt only, reaches 364 uA at ff_hot. The behavioural model and the logic rows (bench, reset test, flow and timing) are not built yet.
+The channel run also prints the figures of the design review. Over the 41 channel runs the trim code lies between 23 and 29 (never 0 or 63), the untrimmed offset (offset_before_mv, on a fresh frame at code 100000) between -9.9 and -2.8 mV, and offset_signed_mv between -1.60 and +1.58 mV with a mean of +0.26 mV. The trim ends 0 to 1 LSB above the comparator's threshold (see Logic), which is why the mean is positive. The full-scale span at gain 1 is 0.756 to 0.769 V. The column source keeps at least 260 mV above saturation at the dark level (fs_hot, sample 2). After the power-up frame out stays between 1.05 and 1.95 V. Its top is a short kick of up to 0.15 V above vmid when Cin meets the column at the start of a reset read, and the lowest level is the full-scale pixel at gain 1. Supply current, judged at tt only, reaches 364 uA at ff_hot.
 
-Only a last line of SIGNOFF PASS from `signoff run` signs the design off. The channel is at SIGNOFF OPEN: every row and part that is not met or not built yet stands in [signoff/pending](signoff/pending) with its best figure and the reason, and CI prints that list after every run.
+Only a last line of SIGNOFF PASS from `signoff run` signs the design off. Every row and part that is not met stands in [signoff/pending](signoff/pending) with its best figure and the reason, and CI prints that list after every run. The datasheet, with the error budget and the hold capacitor's sizing, is [doc/datasheet.md](doc/datasheet.md).
 
 ## Blocks
 
@@ -74,8 +83,41 @@ Only a last line of SIGNOFF PASS from `signoff run` signs the design off. The ch
 | halim_bias | spice/halim_bias.spice | beta multiplier with start-up, five bias lines including vbl for the pixel loads |
 | halim_channel | spice/halim_channel.spice | bias, two pixels, column, amplifier, DAC, comparator, shifters and kit buffers on every logic pin |
 | halim_ctrl | rtl/halim_ctrl.sv | SAR trim search and gain decode, run in ngspice through d_cosim and Icarus |
+| model | model/halim_model.py, model/characterise.py, model/decks/ | behavioural model of the channel and the block runs that feed it |
 
 The design review of the plan and the tests that cover each finding are in [doc/design_review.rst](doc/design_review.rst). Design failures met on the way, with cause and fix, are in doc/notes/.
+
+## Model
+
+model/halim_model.py is the channel written as its equations: the photodiode's conversion on its own capacitance, the pixel's transfer from pd to the column, the hold capacitor's kT/C and leakage droop, the charge amplifier's gain Cin/Cf / (1 + 1/(A beta)) with beta = Cf / (Cin + Cf + Cs), the trim step, the noise terms and the settling of a column step through a slew-limited amplifier. It carries what CI cannot run on transistors: the transfer curve at every gain, the photon transfer curve with shot noise, full well, read noise and dynamic range.
+
+Every parameter comes from short runs of the blocks at the corner being judged, which model/characterise.py writes from the decks in model/decks/ and runs through signoff's header and netlist (`signoff sim ... model`, the extracted pixel and amplifier):
+
+| deck | analysis | parameters |
+|---|---|---|
+| pixel | AC, DC sweep, .noise | photodiode capacitance, NMOS follower transfer, noise sampled on the hold capacitor |
+| leak | AC, DC with the hold node driven | hold and plate capacitance, the boost, leakage of the held levels with and without the boost |
+| read | DC sweep, AC, .noise | PMOS follower transfer, column bandwidth, noise on Cin and at the output at every gain |
+| sample | transient per pd level | column level when Cin takes the signal, after a read, the float, the global sample, the plate step and the reselect |
+| loop | AC at eight output levels | the OTA's open-loop gain against output level, closed-loop bandwidth at gain 4 |
+| caps | AC with sum, col and out driven | Cin, Cf and the total on sum at every gain setting |
+| step | transient | output slew at gain 4 |
+| trim | transient | trim DAC charge per code |
+
+The same command then reads one row at gain 4 on transistors, dark and lit with the same history (model/decks/gain4.sp, a run apart from the parameter runs), and prints model.gain4_error_pct, the model's gain against the transistors' for the same photodiode levels. It exits non-zero when any simulation or measure fails. `make model-records` runs it at the five corners and writes doc/model_corners.md and the two curves below. The design failures met on the way are in doc/notes/model-input-capacitance-per-gain.md and doc/notes/model-reselection-kick.md.
+
+![transfer curve](doc/transfer_curve.png)
+![photon transfer curve](doc/photon_transfer.png)
+
+## Logic
+
+rtl/halim_ctrl.sv runs the trim search and decodes the gain. Three command benches check it, each once with no analog corner:
+
+- bench/logic/halim_ctrl_tb.sv, a self-checking testbench around a behavioural model of the trim loop (modelled offset, DAC step with its half-LSB shift, comparator offset). It runs every one of the 64 codes at three points of each code's bin and three DAC and comparator settings, offsets beyond both ends, the discarded line with cmp at 0 and 1, the forced gain during the search, the gain decode, done and a reset in mid-search, and prints failures.
+- bench/logic/halim_ctrl_reset_tb.sv, an Icarus reset test that counts any X or Z on an output during and after reset.
+- scripts/logic_flow.py, which runs the stock OpenROAD flow (ORFS, platform ihp-sg13g2, flow/halim_ctrl/) at a 20 ns clock with a 5% derate, repairs at the slow and the fast corner, and times the routed block with OpenSTA at each corner alone. It prints the detailed-route violations and the worst setup and hold slack at each corner.
+
+The search keeps a bit while out stays above vmid, so it ends on the highest code that still leaves out above the comparator's threshold: the trimmed output lies 0 to 1 LSB above it, not half an LSB either way.
 
 ## Layout
 
@@ -97,6 +139,7 @@ The project needs:
 - the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk)
 - KLayout's Python module and the kit's PCells, through `$PYTHON_EXE` (default /opt/eda/bin/python3), for the layout scripts
 - Python 3 with venv; numpy, scipy, matplotlib and pytest are installed into build/venv from requirements.txt
+- OpenROAD, Yosys and OpenSTA on the PATH and the OpenROAD flow scripts under `$FLOW_HOME`, for the logic flow
 
 The main job runs the whole channel at tt, prints the trim result and the read-back pattern, and writes a plot of out to doc/channel_out.png:
 
@@ -106,6 +149,8 @@ The tests build both layouts, run the unit tests of the measurement scripts and 
 
     make test
 
+`make model` runs the model bench at one corner (CORNER=tt by default), `make model-records` at all five with its table and curves, and `make plots` writes the droop and settling plots of the datasheet. `make logic-bench`, `make logic-reset` and `make logic-flow` run the logic checks by themselves.
+
 One bench at one corner runs with `make sim-BENCH CORNER=ss_cold` (for example `make sim-settle`). `make phases` rewrites the generated phase files of the frame benches from scripts/phases.py. `make records` runs the checks that CI leaves out (listed under Runs) through bench/records.toml, which adds two crossed corners and the hold bench to the sign-off configuration.
 
 ## Runs
@@ -114,20 +159,12 @@ All runs are on this machine (8 cores). halim_pixel and halim_cdsamp are simulat
 
 | run | command | what it gave |
 |---|---|---|
-| CI | `.ci/run` on a clean clone of commit 6836cdd, with an empty HOME and shared/ beside it | every figure under Results; the whole run took 24 min 49 s, of which `signoff run signoff/halim.toml` spent 1370 s on the specification rows, and ended in SIGNOFF OPEN for halim and SIGNOFF PASS for halim_pixel and halim_cdsamp |
-| records | `make records` (each line run once, on netlists and benches identical to those of the same commit) | the table below |
+| CI, first | `.ci/run` on a clean clone of commit 81ae72a, with an empty HOME and shared/ beside it | every figure under Results. `signoff run signoff/halim.toml` passed all 21 specification items in 1326 s, and three of the four planted faults. The fourth, cdsamp_cf1_unit aimed at the model's row, was an error: its GDS build ran at the same time as that of the same patch aimed at the gain row, and the kit's PCell library, which writes fixed-name files into the temporary folder, broke it (doc/notes/klayout-pcell-temp-race.md). The whole run took 24 min 32 s |
+| model records | `make model-records` on commit 81ae72a | doc/model_corners.md and the two model curves |
+| plots | `make plots` on commit 8fee7bd | doc/droop_time.png and doc/settle_step.png; the benches gave droop 0.692 and 1.41 mV (boosted, not) at ff_hot and settling 183 and 155 ns at ss_cold and tt, as in CI |
+| records | `make records`, each line run once | the table below |
 
-In the CI run, with the runs sharing the cores, one whole-channel run took the following times (mean over the runs at that corner, then the range).
-
-| corner | runs | mean | range |
-|---|---|---|---|
-| tt | 9 | 186 s | 178 to 192 s |
-| ss_cold | 8 | 171 s | 163 to 182 s |
-| ff_hot | 8 | 194 s | 176 to 255 s |
-| sf_cold | 8 | 265 s | 233 to 278 s |
-| fs_hot | 8 | 212 s | 196 to 225 s |
-
-Runs outside CI (`make records`):
+Runs outside CI (`make records`). The comparator and hold lines are on the netlists and benches of commit 81ae72a. The others are on those of commit 6836cdd, which differ only in the comparator, whose offset figures are the ones listed here.
 
 | case | corner | result |
 |---|---|---|
@@ -137,17 +174,15 @@ Runs outside CI (`make records`):
 | settling, cap wcs on ff MOS | ff, 70 C, 3.6 V | 165 ns, met |
 | gain at setting 4, cap bcs on ss MOS | ss, 0 C, 3.0 V | 3.976, met |
 | settling, cap bcs on ss MOS | ss, 0 C, 3.0 V | 142 ns, met |
-| comparator offset sigma, 30 samples | ss_cold | 0.68 mV, met |
-| comparator offset sigma, 30 samples | ff_hot | 1.07 mV, missed (listed as pending; the row is judged at tt) |
+| comparator offset sigma, 30 samples | ss_cold | 0.62 mV, met |
+| comparator offset sigma, 30 samples | ff_hot | 0.90 mV, met (1.07 mV before the latch was widened, doc/notes/comparator-offset-ff-hot.md) |
 | level shifters | sf_cold (sf, 0 C, vdd 3.6 V, vddl 1.08 V) | delay 2.39 ns up, 0.33 ns down, outputs at the rails |
 | level shifters | fs_hot (fs, 70 C, vdd 3.0 V, vddl 1.32 V) | delay 2.71 ns up, 0.44 ns down, outputs at the rails |
-| dark pixel read 1 ms after the sample against the first line | ss_cold | 9.5 mV lower, so the offset after trim misses 5 mV for such a row |
-| the same | ff_hot | 11.7 mV lower, unmet |
-| half-scale pixel read 1 ms after the sample against the first line | ss_cold | 6.9 mV lower |
-| the same | ff_hot | 9.0 mV lower |
+| dark and half-scale pixel read 1 ms after the sample against the first line | ss_cold | 0.99 and 0.69 mV lower |
+| the same | ff_hot | 1.14 and 0.90 mV lower |
 
-The shifter crossings are the sf_cold and fs_hot corners themselves, so CI runs them too, though the shifters bench has no limit row. The 1 ms hold misses the offset limit for the last rows of a frame. It stands on the pending list, and doc/notes/pmos-follower-float-drift.md gives the cause.
+The shifter crossings are the sf_cold and fs_hot corners themselves, so CI runs them too, though the shifters bench has no limit row. The hold bench keeps a 10 TOhm shunt on every node so that its operating point converges at ff_hot, and that shunt alone takes about 1 mV from a dark hold node in 1 ms, so the 1 ms figures are upper bounds. With the worst trimmed offset of 1.60 mV a row read 1 ms after the sample stays within about 2.8 mV. The earlier figures of 9.5 and 11.7 mV came from a 1 TOhm shunt in the bench (doc/notes/hold-bench-shunt.md).
 
-`make hold-start` runs the channel at tt with the hold nodes starting at 0 V and at vdd. It ended at code 27 from 0 V and 26 from vdd, with offsets after trim of 0.1 and 1.1 mV: the sixth decision read within 0.2 mV of vmid in both runs, so the last bit fell either way. `make channel` gave the plot below (code 27, offset -5.7 mV before the trim and 0.1 mV after, readout gains 0.954 and 0.964).
+`make hold-start` runs the channel at tt with the hold nodes starting at 0 V and at vdd. On commit 6836cdd, before the comparator was widened, it ended at code 27 from 0 V and 26 from vdd, with offsets after trim of 0.1 and 1.1 mV: the sixth decision read within 0.2 mV of vmid in both runs, so the last bit fell either way. `make channel` on the same commit gave the plot below (code 27, offset -5.7 mV before the trim and 0.1 mV after, readout gains 0.954 and 0.964).
 
 ![out during the trim search, the dark line and the two-pixel frame at tt](doc/channel_out.png)

@@ -1,0 +1,192 @@
+# HALIM readout channel datasheet
+
+HALIM reads one column of a global-shutter pixel array in IHP SG13G2. Every pixel samples its photodiode at the same instant onto an in-pixel 1 pF MIM capacitor whose far plate steps from 0 V to 0.4 V after the sample, so the sample switch holds with a negative gate-source voltage for up to 1 ms. Rows are read one at a time by double sampling into a switched-capacitor charge amplifier with gains of 1, 2, 4 and 8, which drives the 1 pF sampling capacitor of a following ADC. At power-up a successive-approximation search in the dark sets a 6-bit trim DAC on the summing node so that the dark output sits at vmid.
+
+These are engineering notes. Every figure names the run that made it and says whether it comes from the model, the schematic or an extracted layout. The runs are listed at the end.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V | analog supply (sg13_hv devices) |
+| vddl | supply | 1.08 to 1.32 V | logic supply (sg13g2_stdcell) |
+| vss | supply | 0 V | ground |
+| vmid | input | 1.8 V | mid-scale reference: reset level of the photodiodes, OTA reference, comparator threshold and dark output |
+| pd0, pd1 | analog | 1.0 to 1.8 V | photodiode nodes (the photodiode is a bench model, 25 fF and a photocurrent) |
+| rst0, rst1 | input, 0/vdd | | hard reset of the photodiode to vmid, high between samples |
+| sh0, sh1 | input, 0/vdd | | sample switch, high for 1.5 us in the global sample and in the rewrite |
+| plate0, plate1 | input | 0 V / 0.4 V | far plate of the hold capacitor: 0 V while sampling, 0.4 V while holding |
+| rs0_n, rs1_n | input, 0/vdd | | row select, active low |
+| phi_rst, phi_col | input, 0/vdd | | amplifier reset and column switch |
+| strobe | input, 0/vdd | | comparator strobe, high 0.1 us in each trim line |
+| cmp | output, 0/vddl | | comparator decision, high when out is above vmid |
+| trim0 to trim5 | input, 0/vddl | | trim DAC code from halim_ctrl |
+| gsel0 to gsel2 | input, 0/vddl | | gain select from halim_ctrl: 111, 011, 001, 000 for gains 1, 2, 4, 8 |
+| out | output | 0.8 to 1.8 V | channel output; dark at vmid, light drives it down |
+
+halim_ctrl, the logic beside the channel, has the pins below.
+
+| pin | direction | function |
+|---|---|---|
+| clk | input | one rising edge at the end of each trim line |
+| rst_n | input | asynchronous reset, active low |
+| cmp | input | comparator decision |
+| gain[1:0] | input | 00, 01, 10, 11 for gains 1, 2, 4, 8 |
+| trim[5:0] | output | trim code, 100000 after reset |
+| gsel[2:0] | output | decoded gain, forced to 111 until done |
+| done | output | high after the sixth decision |
+
+## Phases
+
+A frame resets every photodiode, exposes it and samples all pixels together.
+
+| time in frame (us) | event |
+|---|---|
+| 0 | rst high: every photodiode is reset to vmid |
+| 0.8 | rst low: exposure starts |
+| end of exposure + 0.1 | plate to 0 V and sh high in every pixel |
+| + 1.5 | sh low |
+| + 0.1 | plate to 0.4 V (the boost) |
+| + 0.1 | rst high until the row's rewrite |
+
+Each row is then read in a line. Benches use a 4.35 us line; a 128-row frame pads it to 7.5 us.
+
+| time in line (us) | event |
+|---|---|
+| 0 | rs_n low, the amplifier in reset (phi_rst high, phi_col low) |
+| 0.05 | phi_col high: Cin follows the held signal on the column |
+| 0.6, 0.65 | phi_rst low, then phi_col low: Cin holds the signal |
+| 0.7, 0.75, 0.85 | rewrite: plate to 0 V, rst low, sh high |
+| 1.15 | rs_n high |
+| 2.6, 2.75, 2.85 | sh low, plate to 0.4 V, rst high |
+| 3.05, 3.35 | rs_n low, then phi_col high: out = vmid - G (reset - signal) |
+| 4.15 to 4.25 | strobe (trim lines) |
+| 4.27, 4.32 | phi_rst high and phi_col low, then rs_n high |
+
+At power-up the logic is reset, one dark frame is taken and every row is read once with no decision. Each of the six decisions then reads the first line after a fresh dark frame, MSB first from code 100000, and keeps a bit when out stays above vmid.
+
+## Operating conditions
+
+| item | min | typ | max | unit |
+|---|---|---|---|---|
+| vdd | 3.0 | 3.3 | 3.6 | V |
+| vddl | 1.08 | 1.2 | 1.32 | V |
+| temperature | 0 | 27 | 70 | C |
+| vmid | | 1.8 | | V |
+| plate readout level | | 0.4 | | V |
+| photodiode capacitance (bench model) | 25 | | | fF |
+| load on out | | 1 pF and the comparator | | |
+| line time (benches) | 3 | 4.35 | 7.5 | us |
+| logic clock (flow constraint) | | | 50 | MHz |
+
+The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, passives wcs), ff_hot (3.6 V, 70 C, passives bcs), sf_cold (3.6 V, vddl 1.08 V, 0 C) and fs_hot (3.0 V, 70 C).
+
+## Electrical characteristics
+
+Minimum and maximum are over the five corners and their mismatch samples, typical is tt. The transistor rows are from the CI run (see Runs), with halim_pixel and halim_cdsamp simulated from their extracted layouts and the other blocks from their schematics ("extracted" below). Model rows are from `make model-records`.
+
+| parameter | min | typ | max | unit | limit | source |
+|---|---|---|---|---|---|---|
+| readout gain at gain 1, pd to out, 8 mismatch samples a corner | 0.954 | 0.964 | 0.971 | V/V | 0.70 to 1.00 | CI, channel bench, extracted |
+| offset after trim at gain 1, magnitude, 41 runs | 0.05 | | 1.60 | mV | 5 | CI, channel bench, extracted |
+| supply current, analog and logic | 190 | 261 | 364 | uA | 300 at tt | CI, channel bench, extracted |
+| hold droop over 1 ms at 70 C | 0.13 | 0.81 | 1.84 | mV | 5 | CI, droop bench, extracted pixel |
+| amplifier gain at setting 4, column to out | 3.973 | 3.977 | 3.980 | V/V | 3.92 to 4.08 | CI, gain bench, extracted |
+| settling of a 1 V step at gain 4 to 1 mV | 129 | 156 | 183 | ns | 200 | CI, settle bench, extracted |
+| INL at gain 1 over 0.8 V at pd | 0.53 | 0.58 | 0.65 | % | 1 | CI, inl bench, extracted |
+| noise at pd, gain 1, 70 C (estimate from .noise) | 0.634 | 0.637 | 0.641 | mV rms | 1 | CI, noise bench, extracted |
+| loop phase margin, four gains and reset | 70.8 | 73.2 | 74.1 | deg | 60 | CI, loop bench, extracted |
+| bias start-up | 2.6 | 3.2 | 4.1 | us | 10 | CI, startup bench, schematic bias with extracted loads |
+| comparator offset sigma, 30 samples | 0.62 | 0.70 | 0.90 | mV | 1 at tt | CI (tt) and make records (ss_cold, ff_hot), schematic |
+| model against transistors, gain at setting 4 | 0.02 | 0.05 | 0.21 | % | 1 | CI, model bench, extracted |
+| conversion gain at pd | 5.68 | 5.68 | 5.69 | uV/e- | | model |
+| full well, gain 1 (0.8 V at pd) | 140.6 | 140.7 | 140.9 | ke- | | model |
+| full well, gain 8 (1 V at out) | 22.7 | 22.8 | 23.0 | ke- | | model |
+| read noise, gain 1, at the corner's temperature | 98 | 104 | 111 | e- rms | | model |
+| dynamic range, gain 1 | 62.0 | 62.7 | 63.1 | dB | | model |
+| dynamic range, gain 8 | 46.5 | 47.0 | 47.5 | dB | | model |
+| trim step at gain 1 | 1.173 | 1.180 | 1.187 | mV | | model (trim DAC schematic) |
+
+The model's table at every corner and gain is in [model_corners.md](model_corners.md).
+
+![transfer curve](transfer_curve.png)
+![photon transfer curve](photon_transfer.png)
+
+The transfer curve is linear to within the INL row above. At gain 1 the full well is set by the 0.8 V photodiode range, and from gain 2 up by the 1 V output range. The photon transfer curve leaves the read-noise floor near 10^4 electrons at gain 1, where shot noise from the 5.7 uV/e- conversion gain takes over.
+
+## Hold capacitor
+
+The hold capacitor must keep its own kT/C below a quarter LSB of a 10-bit conversion, so C >= 12 kT 2^(2B) / V_FS^2. At 70 C and 1 V this is 59.6 fF. At the hold node's own span, which is smaller because of the NMOS follower's gain and the 0.8 V photodiode range (0.79 V, model at tt), it is 96 fF at 70 C (model, ff_hot).
+
+The droop row allows 5 mV over 1 ms, so C >= I_leak t / dV. The hold node's DC leakage with the plate boosted, read by the model's leakage deck at ff_hot and 70 C, is 18 fA at the worst sampled level (21 fA at fs_hot), so leakage alone needs only 3.6 to 4.3 fF.
+
+Neither bound sets the 1 pF. The droop that the bench measures is far above the leakage droop (19 uV from 18 fA at ff_hot). In the plot below (droop bench at ff_hot, `make plots`, extracted pixel) the hold nodes move by 0.5 to 0.7 mV with the boost and by 1.1 to 1.4 mV without it, and almost all of it happens in the first 150 us. That is the PMOS follower's source settling after its row is deselected, carried onto the hold node by the follower's gate capacitance, not a leakage ramp. That coupling, the sample switch's charge injection and the kick when the row is selected again all scale with the ratio of device capacitance to the hold capacitor, which is what keeps it at 1 pF (see doc/notes/pmos-follower-float-drift.md). The spike at 41 us is the droop bench's reference pixel resetting on the shared vrst line; the bench reads only the ends of the window.
+
+![droop against time](droop_time.png)
+
+## Error budget
+
+Each figure is split among the blocks that make it. The block figures come from the model's block runs at the named corner, and the totals from the transistor benches.
+
+### Noise at the photodiode, gain 1
+
+| block | source | tt | ff_hot (70 C) | unit |
+|---|---|---|---|---|
+| photodiode and reset switch | two hard resets, 2 kT/C on 28 fF | 542 | 580 | uV rms |
+| pixel | NMOS follower and sample switch, two samples on the hold capacitor | 163 | 181 | uV rms |
+| pixel and column | PMOS follower and column source, sampled on Cin | 91 | 102 | uV rms |
+| charge amplifier | OTA and reset, at the output | 133 | 149 | uV rms |
+| total, model | | 589 | 634 | uV rms |
+| total, noise bench (every corner at 70 C) | | 637 | 641 | uV rms |
+
+The model's columns are at the corner's own temperature, the noise bench's at 70 C at every corner, which is why the tt column differs. The reset term dominates, and with hard reset it alone is 0.58 mV at 70 C, so the 0.6 mV stretch goal is out of reach. An earlier noise bench took its column and amplifier terms at a collapsed operating point and read 0.73 to 0.76 mV (doc/notes/noise-bench-operating-point.md).
+
+### Droop over 1 ms at 70 C
+
+| block | source | figure | source of figure |
+|---|---|---|---|
+| pixel, sample switch and junctions | DC leakage of the boosted hold node | 19 uV (ff_hot), 21 uV (fs_hot) | model |
+| pixel, PMOS follower | source drift while deselected, through its gate | rest of 0.13 to 1.84 mV | droop bench less the model |
+
+### Offset after trim at gain 1
+
+| block | source | figure | source of figure |
+|---|---|---|---|
+| trim DAC and logic | the search ends 0 to 1 LSB above the comparator threshold | 0 to 1.19 mV | model, logic bench |
+| comparator | offset, 3 sigma | 2.1 mV (tt), 2.7 mV (ff_hot) | comparator bench |
+| total, measured | | 1.60 mV at most over 41 runs | channel bench |
+
+The trim search keeps a bit while out stays above vmid, so it ends on the highest code that still leaves out above the threshold. The residual is therefore one-sided, 0 to 1 LSB, not the half LSB either way that the plan assumed. The sum of the worst terms, 3.9 mV at ff_hot, stays within 5 mV. A row read 1 ms after the sample reads at most 1.14 mV lower (hold bench, an upper bound set by the bench's shunt), which still leaves it within 5 mV.
+
+### Gain error at gain 1
+
+| block | source | tt | unit |
+|---|---|---|---|
+| pixel | NMOS and PMOS followers, sample and reselection, pd to column | 0.975 | V/V |
+| charge amplifier | Cin/Cf with finite open-loop gain and summing-node capacitance | 0.996 | V/V |
+| chain, model | | 0.971 | V/V |
+| readout gain, channel bench | | 0.964 | V/V |
+
+## Logic
+
+halim_ctrl is synthesised and routed by the kit's stock OpenROAD flow (scripts/logic_flow.py) at a 20 ns clock with a 5% derate on cell and net delays.
+
+| corner | Liberty | setup slack | hold slack |
+|---|---|---|---|
+| slow, 1.08 V, 125 C | sg13g2_stdcell_slow_1p08V_125C | 11.31 ns | 0.258 ns |
+| fast, 1.32 V, -40 C | sg13g2_stdcell_fast_1p32V_m40C | 11.60 ns | 0.079 ns |
+
+The routed block has no detailed-route violations. The self-checking testbench (bench/logic/halim_ctrl_tb.sv) runs every one of the 64 codes, offsets beyond both ends, the discarded line, the forced gain and its decode, and ends with no failure. The Icarus reset test finds no unknown output after reset.
+
+## Runs
+
+| run | command | what it gave |
+|---|---|---|
+| CI | `.ci/run` on a clean clone of commit 81ae72a (the README lists the later CI run as well) | every transistor row above, extracted pixel and amplifier |
+| model records | `make model-records` on commit 81ae72a | the model rows, model_corners.md and the two curves |
+| records | `make records` on commit 81ae72a | comparator sigma at ss_cold and ff_hot, the 1 ms hold |
+| plots | `make plots` on commit 8fee7bd, whose pixel, amplifier, droop and settle benches are those of 81ae72a | droop_time.png and settle_step.png |
+
+![settling step](settle_step.png)
+
+The plot is the settle bench at ss_cold and tt (`make plots`, extracted pixel and amplifier). The model's settling time, a slew followed by the column's and the amplifier's time constants, is 113 to 155 ns over the corners, 15 to 18% below the bench, because it treats both as first-order stages and does not carry the slow tail that the plot shows after the first 200 ns.
