@@ -160,6 +160,7 @@ All runs are on this machine (8 cores). halim_pixel and halim_cdsamp are simulat
 | run | command | what it gave |
 |---|---|---|
 | CI, first | `.ci/run` on a clean clone of commit 81ae72a, with an empty HOME and shared/ beside it | every figure under Results. `signoff run signoff/halim.toml` passed all 21 specification items in 1326 s, and three of the four planted faults. The fourth, cdsamp_cf1_unit aimed at the model's row, was an error: its GDS build ran at the same time as that of the same patch aimed at the gain row, and the kit's PCell library, which writes fixed-name files into the temporary folder, broke it (doc/notes/klayout-pcell-temp-race.md). The whole run took 24 min 32 s |
+| CI | `.ci/run` on a clean clone of commit 2488f92, with an empty HOME and shared/ beside it | the same figures as the first run, item for item. `signoff run` passed all 21 specification items of halim (1354 s) and all four planted faults (134 s), and ended in SIGNOFF PASS for halim, halim_pixel and halim_cdsamp. The whole run took 25 min 38 s |
 | model records | `make model-records` on commit 81ae72a | doc/model_corners.md and the two model curves |
 | plots | `make plots` on commit 8fee7bd | doc/droop_time.png and doc/settle_step.png; the benches gave droop 0.692 and 1.41 mV (boosted, not) at ff_hot and settling 183 and 155 ns at ss_cold and tt, as in CI |
 | records | `make records`, each line run once | the table below |

@@ -22,7 +22,7 @@ These are engineering notes. Every figure names the run that made it and says wh
 | cmp | output, 0/vddl | | comparator decision, high when out is above vmid |
 | trim0 to trim5 | input, 0/vddl | | trim DAC code from halim_ctrl |
 | gsel0 to gsel2 | input, 0/vddl | | gain select from halim_ctrl: 111, 011, 001, 000 for gains 1, 2, 4, 8 |
-| out | output | 0.8 to 1.8 V | channel output; dark at vmid, light drives it down |
+| out | output | 0.8 to 1.95 V | channel output; dark at vmid, light drives it down; up to 0.15 V above vmid for a moment when Cin meets the column |
 
 halim_ctrl, the logic beside the channel, has the pins below.
 
@@ -156,7 +156,7 @@ The model's columns are at the corner's own temperature, the noise bench's at 70
 | comparator | offset, 3 sigma | 2.1 mV (tt), 2.7 mV (ff_hot) | comparator bench |
 | total, measured | | 1.60 mV at most over 41 runs | channel bench |
 
-The trim search keeps a bit while out stays above vmid, so it ends on the highest code that still leaves out above the threshold. The residual is therefore one-sided, 0 to 1 LSB, not the half LSB either way that the plan assumed. The sum of the worst terms, 3.9 mV at ff_hot, stays within 5 mV. A row read 1 ms after the sample reads at most 1.14 mV lower (hold bench, an upper bound set by the bench's shunt), which still leaves it within 5 mV.
+The trim search keeps a bit while out stays above vmid, so it ends on the highest code that still leaves out above the threshold. The residual is therefore one-sided, 0 to 1 LSB, not the half LSB either way of the offset budget in HALIM architecture, section Budgets. The sum of the worst terms, 3.9 mV at ff_hot, stays within 5 mV. A row read 1 ms after the sample reads at most 1.14 mV lower (hold bench, an upper bound set by the bench's shunt), which still leaves it within 5 mV.
 
 ### Gain error at gain 1
 
@@ -182,7 +182,7 @@ The routed block has no detailed-route violations. The self-checking testbench (
 
 | run | command | what it gave |
 |---|---|---|
-| CI | `.ci/run` on a clean clone of commit 81ae72a (the README lists the later CI run as well) | every transistor row above, extracted pixel and amplifier |
+| CI | `.ci/run` on clean clones of commits 81ae72a and 2488f92, which gave the same figures | every transistor row above, extracted pixel and amplifier |
 | model records | `make model-records` on commit 81ae72a | the model rows, model_corners.md and the two curves |
 | records | `make records` on commit 81ae72a | comparator sigma at ss_cold and ff_hot, the 1 ms hold |
 | plots | `make plots` on commit 8fee7bd, whose pixel, amplifier, droop and settle benches are those of 81ae72a | droop_time.png and settle_step.png |
