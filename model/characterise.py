@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from halim_model import FULL_SCALE_PD, VMID, VPLATE, Channel, Pixel, gain_error_pct  # noqa: E402
+from halim_model import FULL_SCALE_PD, VMID, Channel, Pixel, gain_error_pct, plate_boost  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 DECKS = os.path.join(ROOT, "model", "decks")
@@ -196,7 +196,7 @@ def characterise(runner):
     hold_dark, hold_full = float(sample(VMID)), float(sample(VMID - FULL_SCALE_PD))
     parameters = dict(pixel)
     parameters.update(leak_runs(runner, hold_dark, hold_full))
-    boost = VPLATE * parameters["plate_capacitance"] / parameters["hold_capacitance"]
+    boost = plate_boost(parameters["plate_capacitance"], parameters["hold_capacitance"])
     parameters.update(read_runs(runner, hold_dark, boost))
     parameters.update(sample_runs(runner))
     parameters.update(loop_runs(runner))

@@ -34,6 +34,11 @@ def bandwidth_time_constant(frequency, response):
     return 1.0 / (2 * np.pi * f3db)
 
 
+def plate_boost(plate_capacitance, hold_capacitance):
+    """Hold-node step when the plate goes from its sampling to its readout level."""
+    return VPLATE * plate_capacitance / hold_capacitance
+
+
 def slew_rate(time, voltage):
     return float(np.max(np.abs(np.diff(voltage) / np.diff(time))))
 
@@ -44,7 +49,7 @@ class Pixel:
     def __init__(self, p):
         self.pd_capacitance = p["pd_capacitance"]
         self.hold_capacitance = p["hold_capacitance"]
-        self.boost = VPLATE * p["plate_capacitance"] / p["hold_capacitance"]
+        self.boost = plate_boost(p["plate_capacitance"], p["hold_capacitance"])
         self.sample = self.sample_curve(p["sample_pd"], p["sample_hold"])
         self.signal = self.sample_curve(p["signal_pd"], p["signal_col"])
         self.read = self.sample_curve(p["read_hold"], p["read_col"])
