@@ -29,10 +29,11 @@ Rmid vmid_drive vmid 100
 * PHOTODIODES
 xpd0 pd0 0 halim_photodiode
 xpd1 pd1 0 halim_photodiode
+xpd_rows pd_rows 0 halim_photodiode cj=3.15p  ; the column's other 126 photodiodes, dark
 
 * CHANNEL AND ITS LOAD
 xchannel vdd vddl 0 vmid pd0 pd1 rst0 rst1 sh0 sh1 plate0 plate1 rs0_n rs1_n
-+ phi_rst phi_col strobe cmp trim0 trim1 trim2 trim3 trim4 trim5 gsel0 gsel1 gsel2 out halim_channel
++ phi_rst phi_col strobe cmp trim0 trim1 trim2 trim3 trim4 trim5 gsel0 gsel1 gsel2 out pd_rows rst_rows sh_rows halim_channel
 xadc out 0 cap_cmim w=25.82u l=25.82u
 
 * COLUMN SOURCE REPLICA

@@ -21,7 +21,7 @@ vmid_src vmid_in 0 1.8
 rmid vmid_in vmid 100
 
 * BIAS
-xbias vdd 0 vbn vbl vbp vbnc vbpc halim_bias
+xbias vdd 0 vbn vbl vbp vbnc vbpc vbt halim_bias
 
 * LINE TIMING
 * rs_n low at 0, phi_rst low at 0.6, phi_col low at 0.65, plate step at 1.0,
@@ -58,8 +58,9 @@ vg2 g2_in 0 0
 rg2 g2_in gsel2 1k
 
 * PIXEL, COLUMN AND CHARGE AMPLIFIER
-xpixel vdd 0 pd vmid rst sh plate rs_n col vbl halim_pixel
-xcolumn col vdd 0 halim_column
+xpixel vdd 0 pd vmid rst sh plate rs_n col vbl vbt halim_pixel
+xcolumn col vdd 0 vbl vbt vmid vdd 0 pd_rows halim_column
+xcpd_rows pd_rows 0 cparasitic c=3.15p  ; the column's other 126 photodiodes
 xamp vdd 0 col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc halim_cdsamp
 
 * LOADS

@@ -14,7 +14,7 @@ Vmid vmid_drive 0 {vmid}
 Rmid vmid_drive vmid 100
 
 * BIAS
-xbias vdd 0 vbn vbl vbp vbnc vbpc halim_bias
+xbias vdd 0 vbn vbl vbp vbnc vbpc vbt halim_bias
 
 * PIXELS
 xpd0 pd0 0 halim_photodiode
@@ -26,16 +26,17 @@ xpd5 pd5 0 halim_photodiode
 xpd6 pd6 0 halim_photodiode
 xpd7 pd7 0 halim_photodiode
 xpd8 pd8 0 halim_photodiode
-xpix0 vdd 0 pd0 vmid rst0 sh0 plate0 rs0_n col vbl halim_pixel
-xpix1 vdd 0 pd1 vmid rst1 sh1 plate1 rs1_n col vbl halim_pixel
-xpix2 vdd 0 pd2 vmid rst2 sh2 plate2 rs2_n col vbl halim_pixel
-xpix3 vdd 0 pd3 vmid rst3 sh3 plate3 rs3_n col vbl halim_pixel
-xpix4 vdd 0 pd4 vmid rst4 sh4 plate4 rs4_n col vbl halim_pixel
-xpix5 vdd 0 pd5 vmid rst5 sh5 plate5 rs5_n col vbl halim_pixel
-xpix6 vdd 0 pd6 vmid rst6 sh6 plate6 rs6_n col vbl halim_pixel
-xpix7 vdd 0 pd7 vmid rst7 sh7 plate7 rs7_n col vbl halim_pixel
-xpix8 vdd 0 pd8 vmid rst8 sh8 plate8 rs8_n col vbl halim_pixel
-xcolumn col vdd 0 halim_column
+xpix0 vdd 0 pd0 vmid rst0 sh0 plate0 rs0_n col vbl vbt halim_pixel
+xpix1 vdd 0 pd1 vmid rst1 sh1 plate1 rs1_n col vbl vbt halim_pixel
+xpix2 vdd 0 pd2 vmid rst2 sh2 plate2 rs2_n col vbl vbt halim_pixel
+xpix3 vdd 0 pd3 vmid rst3 sh3 plate3 rs3_n col vbl vbt halim_pixel
+xpix4 vdd 0 pd4 vmid rst4 sh4 plate4 rs4_n col vbl vbt halim_pixel
+xpix5 vdd 0 pd5 vmid rst5 sh5 plate5 rs5_n col vbl vbt halim_pixel
+xpix6 vdd 0 pd6 vmid rst6 sh6 plate6 rs6_n col vbl vbt halim_pixel
+xpix7 vdd 0 pd7 vmid rst7 sh7 plate7 rs7_n col vbl vbt halim_pixel
+xpix8 vdd 0 pd8 vmid rst8 sh8 plate8 rs8_n col vbl vbt halim_pixel
+xcolumn col vdd 0 vbl vbt vmid rst_rows sh_rows pd_rows halim_column
+xpd_rows pd_rows 0 halim_photodiode cj=3.15p  ; the column's other 126 photodiodes, dark
 
 * CHARGE AMPLIFIER AT GAIN 1, TRIM AT MID-SCALE
 xamp vdd 0 col out sum vmid phi_rst phi_col vdd vdd vdd vbn vbp vbnc vbpc halim_cdsamp

@@ -20,7 +20,7 @@ rmid vmid_in vmid 100
 vmid_quiet vmid_q 0 1.8
 
 * BIAS
-xbias vdd 0 vbn vbl vbp vbnc vbpc halim_bias
+xbias vdd 0 vbn vbl vbp vbnc vbpc vbt halim_bias
 xcw_vbn vbn 0 cparasitic c=50f
 xcw_vbp vbp 0 cparasitic c=50f
 
@@ -54,8 +54,9 @@ rsh sh_in sh 1k
 vplate plate_in 0 pwl(0 {plate_start} 0.6u {plate_start} 0.602u {plate_read})
 rplate plate_in plate 1k
 xcpd pd 0 cparasitic c=25f
-xpixel vdd 0 pd vmid_q rst sh plate rs_n col vbl halim_pixel
-xcolumn col vdd 0 halim_column
+xpixel vdd 0 pd vmid_q rst sh plate rs_n col vbl vbt halim_pixel
+xcolumn col vdd 0 vbl vbt vmid vdd 0 pd_rows halim_column
+xcpd_rows pd_rows 0 cparasitic c=3.15p  ; the column's other 126 photodiodes
 
 * HOLD NODE TIE
 * In readout only capacitors and off switches reach the hold node, so the AC

@@ -40,9 +40,10 @@ Iprobe 0 pd dc 0 ac 0
 * settles at its reference level) and are open above 1 kHz, where the noise is
 * integrated: 6 TOhm at 1 kHz.
 Lpd_dc vmid pd 1e9
-xbias vdd 0 vbn vbl vbp vbnc vbpc halim_bias
-xpix vdd 0 pd vmid rst sh plate rs_n col vbl halim_pixel
-xcolumn col vdd 0 halim_column
+xbias vdd 0 vbn vbl vbp vbnc vbpc vbt halim_bias
+xpix vdd 0 pd vmid rst sh plate rs_n col vbl vbt halim_pixel
+xcolumn col vdd 0 vbl vbt vmid vdd 0 pd_rows halim_column
+xpd_rows pd_rows 0 halim_photodiode cj=3.15p  ; the column's other 126 photodiodes, dark
 
 * CHARGE AMPLIFIER AT GAIN 1, TRIM AT MID-SCALE
 xamp vdd 0 col out sum vmid phi_rst phi_col vdd vdd vdd vbn vbp vbnc vbpc halim_cdsamp

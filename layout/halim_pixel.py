@@ -18,6 +18,7 @@ SIZES = {
     "sample": (0.5, 0.5, 1),
     "pfollow": (30.0, 0.5, 6),
     "select": (12.0, 0.45, 3),
+    "trickle": (0.5, 5.0, 1),
 }
 ISOLBOX = 8.0  # outer side of the follower's isolated p-well
 HOLD = 26.0  # side of the hold capacitor
@@ -102,7 +103,7 @@ class Mos:
         # The PCell drops the contacts of a finger whose width is no multiple of 10 nm.
         if round(width * 100) % fingers:
             sys.exit(f"halim_pixel.py: {key} has {width} um in {fingers} fingers, off the 10 nm grid")
-        kind = "pmosHV" if key in ("pfollow", "select") else "nmosHV"
+        kind = "pmosHV" if key in ("pfollow", "select", "trickle") else "nmosHV"
         cell = place(kind, {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
         self.active = shapes(cell, ACTIV, x, y)[0]
         self.stripes = shapes(cell, METAL[1], x, y)
@@ -155,7 +156,7 @@ place("cmim", {"w": f"{HOLD}u", "l": f"{HOLD}u"}, hold_corner, hold_corner)
 rows = {"rst": 0.8, "sh": 1.8, "rs_n": 2.8}
 for name, y in rows.items():
     label(2, name, 0, y - 0.2, PITCH, y + 0.2)
-columns = {"vbl": 33.9, "vrst": 35.1, "vss": 36.3, "vdd": 37.5, "col": 38.7}
+columns = {"vbt": 32.7, "vbl": 33.9, "vrst": 35.1, "vss": 36.3, "vdd": 37.5, "col": 38.7}
 for name, x in columns.items():
     label(3, name, x - 0.3, 0, x + 0.3, PITCH)
 label(5, "plate", 0, 4.0, PITCH, 5.0)
@@ -219,6 +220,19 @@ tap_row(tie, select.active.bottom + 0.3, tie + 0.36, select.active.top - 0.3)
 well = select.well[0]
 rect(NWELL, well.left, well.bottom, tie + 0.36 + 0.62, well.top)
 
+# TRICKLE IN A WELL ON vdd
+# It sits below the PMOS follower, with its tap row underneath.
+trickle_y = pfollow.well[0].bottom - 1.8 - 0.62 - SIZES["trickle"][0]
+trickle = Mos("trickle", 25.0, trickle_y)
+vbt_gate = trickle.gate(1)
+trickle_tap = trickle.active.bottom - 0.95 - 0.36
+tap_row(trickle.active.left, trickle_tap, trickle.active.right, trickle_tap + 0.36)
+rect(METAL[1], trickle.even[0].left, trickle_tap + 0.2, trickle.even[0].right, trickle.active.bottom)
+well = trickle.well[0]
+trickle_well = db.DBox(well.left, trickle_tap - 0.62, well.right, well.top)
+rect(NWELL, trickle_well.left, trickle_well.bottom, trickle_well.right, trickle_well.top)
+trickle_tie = (trickle.active.right - 0.3, trickle_tap + 0.18)
+
 # SWITCHED LOAD AND BLEED
 load = Mos("load", 25.6, select.well[0].top + 1.0)
 vbl_gate = load.gate(1)
@@ -240,9 +254,10 @@ sample_gate = sample.gate(-1)
 # THICK OXIDE
 # One region over the substrate devices, kept 0.27 um clear of the box's ring.
 devices = db.DBox()
-for device in (reset, pfollow, select, load, loadsw, bleed, sample):
+for device in (reset, pfollow, select, trickle, load, loadsw, bleed, sample):
     devices += device.extent
 devices += load_tie
+devices += trickle_well
 thick = db.Region(devices.enlarged(0.8, 0.8).to_itype(layout.dbu))
 thick -= db.Region(db.DBox(box_x - 1.35, box_y - 1.35, box_x + inner + 1.35, box_y + inner + 1.35).to_itype(layout.dbu))
 top.shapes(THICKOX).insert(thick)
@@ -290,6 +305,13 @@ via(pfollow_via, 1, 2)
 via((pfollow_via[0], select_strap), 1, 2)
 wire(2, pfollow_via, (pfollow_via[0], select_strap))
 
+# The trickle's drain rises on Metal3 to the follower's well tie, which is on pfollow.
+trickle_drain = trickle.odd[0].center()
+pfollow_tie = (trickle_drain.x, pfollow.active.top + 0.95 + 0.18)
+via((trickle_drain.x, trickle_drain.y), 1, 3)
+via(pfollow_tie, 1, 3)
+wire(3, (trickle_drain.x, trickle_drain.y), pfollow_tie)
+
 # GATES ON THE ROW LINES
 to_row("rst", rst_gate)
 to_row("sh", sh_gate)
@@ -314,5 +336,7 @@ to_column("col", select.bridge(select.odd, select.active.center().y), lower=2)
 via(vdd_ring, 1, 2)
 wire(2, vdd_ring, (vdd_ring[0], 38.6))
 to_column("vdd", (vdd_ring[0], 38.6), lower=2)
+to_column("vdd", trickle_tie)
+to_column("vbt", vbt_gate)
 
 layout.write(sys.argv[1])

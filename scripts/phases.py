@@ -81,6 +81,9 @@ class Timeline:
             self.add(f"plate{row}", "{vplate}")
             self.add(f"rs{row}_n", "{vdd}")
             self.add(f"pd{row}", 0, kind="i")
+        # The column's other rows take part in the frame's reset and global sample only
+        self.add("rst_rows", "{vdd}")
+        self.add("sh_rows", 0)
         # The amplifier starts in reset with the column switch closed, because
         # sum and the input capacitor have no DC path otherwise
         self.add("phi_rst", "{vdd}")
@@ -102,9 +105,10 @@ class Timeline:
     def frame(self, label, start, currents, exposure=EXPOSURE):
         """Global reset, exposure and sample of every row."""
         self["phi_col"].set(start, 0)
-        for row in range(self.rows):
-            self[f"rst{row}"].set(start + FRAME_RST_HIGH, "{vdd}")
-            self[f"rst{row}"].set(start + FRAME_RST_LOW, 0)
+        resets = [f"rst{row}" for row in range(self.rows)] + ["rst_rows"]
+        for reset in resets:
+            self[reset].set(start + FRAME_RST_HIGH, "{vdd}")
+            self[reset].set(start + FRAME_RST_LOW, 0)
         light_on = start + FRAME_LIGHT_ON
         light_off = light_on + exposure
         for row, current in enumerate(currents):
@@ -117,7 +121,10 @@ class Timeline:
             self[f"sh{row}"].set(sample, "{vdd}")
             self[f"sh{row}"].set(sample + SAMPLE_LENGTH, 0)
             self[f"plate{row}"].set(sample + SAMPLE_LENGTH + 0.1, "{vplate}")
-            self[f"rst{row}"].set(sample + SAMPLE_LENGTH + 0.2, "{vdd}")
+        self["sh_rows"].set(sample, "{vdd}")
+        self["sh_rows"].set(sample + SAMPLE_LENGTH, 0)
+        for reset in resets:
+            self[reset].set(sample + SAMPLE_LENGTH + 0.2, "{vdd}")
         self.mark(f"{label}_exposure_start", start + FRAME_LIGHT_ON - 0.05)
         self.mark(f"{label}_exposure_end", sample - 0.05)
         self.mark(f"{label}_sample_end", sample + SAMPLE_LENGTH)
@@ -150,6 +157,7 @@ class Timeline:
         self.mark(f"{label}_start", start)
         self.mark(f"{label}_signal", start + LINE_PHI_COL_LOW - 0.05)
         self.mark(f"{label}_rewrite_end", start + LINE_SH_LOW)
+        self.mark(f"{label}_reselect", start + LINE_RESELECT - 0.01)
         self.mark(f"{label}_reset", start + LINE_PHI_COL_HIGH - 0.05)
         self.mark(f"{label}_output", start + LINE_STROBE_HIGH - 0.05)
         self.mark(f"{label}_end", start + LINE)
@@ -205,8 +213,8 @@ def inl(light):
 
 
 def hold(light, wait_us=1000.0):
-    """A dark and a lit pixel read on the first line after the sample, and a
-    second pair with the same light read after a hold of wait_us."""
+    """A dark and a lit pixel read on the first line after the sample and read
+    again, and a second pair with the same light read after a hold of wait_us."""
     timeline = Timeline(rows=4)
     time = timeline.frame("dark", 0.5, [0] * 4)
     for row in range(4):
@@ -215,6 +223,10 @@ def hold(light, wait_us=1000.0):
     time = timeline.frame("lit", time, currents)
     time = timeline.line("first_dark", time, 0)
     time = timeline.line("first_lit", time, 2)
+    # A second read of each row reads its rewrite, which the trim search would
+    # see if it took its decisions on re-reads instead of fresh frames
+    time = timeline.line("reread_dark", time, 0)
+    time = timeline.line("reread_lit", time, 2)
     sample_end = dict(timeline.marks)["lit_sample_end"]
     time = max(time, sample_end + wait_us)
     time = timeline.line("held_dark", time, 1)

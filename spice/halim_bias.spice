@@ -1,4 +1,4 @@
-.subckt halim_bias vdd vss vbn vbl vbp vbnc vbpc
+.subckt halim_bias vdd vss vbn vbl vbp vbnc vbpc vbt
 
 * BETA MULTIPLIER
 xmn1 vbn vbn vss vss sg13_hv_nmos w=2u l=2u       ; reference diode of the vbn mirror, 10 uA
@@ -14,8 +14,14 @@ xmn4 vbpc vbn vss vss sg13_hv_nmos w=4u l=8u      ; half of xmn1, about 5 uA, so
 xmp4 vbpc vbpc vdd vdd sg13_hv_pmos w=4u l=13u    ; weak diode leaves room for the top sources
 
 * PIXEL LOAD GATE
-xmp5 vbl vbp vdd vdd sg13_hv_pmos w=2u l=2u       ; quarter of xmp2, 2.5 uA
-xmn5 vbl vbl vss vss sg13_hv_nmos w=20u l=2u      ; 1.25 x the 16/2 pixel load, so each load carries 2 uA in weak inversion
+xmp5 vbl vbp vdd vdd sg13_hv_pmos w=4u l=2u       ; half of xmp2, 5 uA: vbl recovers from the other rows' kick within the first line
+xmn5 vbl vbl vss vss sg13_hv_nmos w=40u l=2u      ; 2.5 x the 16/2 pixel load, so each load carries 2 uA in weak inversion
+
+* PIXEL TRICKLE GATE
+* The diode carries 1.5 uA, so vbt settles with the other lines although each
+* trickle takes only a fifteenth of that.
+xmn6 vbt vbn vss vss sg13_hv_nmos w=0.6u l=4u     ; W/L of 0.15 against xmn1, 1.5 uA
+xmp6 vbt vbt vdd vdd sg13_hv_pmos w=7.5u l=5u ng=15 ; fifteen units of the pixel trickle, 0.5/5 um each
 
 * START-UP
 * The pull-up is a long, weak PMOS, so the start-up costs about 1.2 uA once the core runs.
@@ -27,4 +33,5 @@ xms3 kick vss vdd vdd sg13_hv_pmos w=0.5u l=40u   ; weak pull-up on kick
 xcbn vbn vss cparasitic c=20f
 xcbp vbp vss cparasitic c=20f
 xcbl vbl vss cparasitic c=20f
+xcbt vbt vss cparasitic c=20f
 .ends halim_bias

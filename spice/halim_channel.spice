@@ -1,13 +1,13 @@
 .subckt halim_channel vdd vddl vss vmid pd0 pd1 rst0 rst1 sh0 sh1 plate0 plate1 rs0_n rs1_n
-+ phi_rst phi_col strobe cmp trim0 trim1 trim2 trim3 trim4 trim5 gsel0 gsel1 gsel2 out
++ phi_rst phi_col strobe cmp trim0 trim1 trim2 trim3 trim4 trim5 gsel0 gsel1 gsel2 out pd_rows rst_rows sh_rows
 
 * BIAS
-xbias vdd vss vbn vbl vbp vbnc vbpc halim_bias
+xbias vdd vss vbn vbl vbp vbnc vbpc vbt halim_bias
 
 * PIXELS AND COLUMN
-xpix0 vdd vss pd0 vmid rst0 sh0 plate0 rs0_n col vbl halim_pixel
-xpix1 vdd vss pd1 vmid rst1 sh1 plate1 rs1_n col vbl halim_pixel
-xcolumn col vdd vss halim_column
+xpix0 vdd vss pd0 vmid rst0 sh0 plate0 rs0_n col vbl vbt halim_pixel
+xpix1 vdd vss pd1 vmid rst1 sh1 plate1 rs1_n col vbl vbt halim_pixel
+xcolumn col vdd vss vbl vbt vmid rst_rows sh_rows pd_rows halim_column
 
 * CHARGE AMPLIFIER AND TRIM
 xamp vdd vss col out sum vmid phi_rst phi_col gsel0_hv gsel1_hv gsel2_hv vbn vbp vbnc vbpc halim_cdsamp

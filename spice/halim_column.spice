@@ -1,4 +1,4 @@
-.subckt halim_column col vdd vss
+.subckt halim_column col vdd vss vbl vbt vrst rst sh pd
 
 * WIRE
 * Metal2 at 0.4 um width: 0.22 Ohm/um (88 mOhm/sq) and 0.2 fF/um, 5.1 mm in four sections of 1275 um
@@ -37,5 +37,24 @@ XCwell1 idle1 vss cparasitic c=640f
 XCwell2 idle2 vss cparasitic c=640f
 XCwell3 idle3 vss cparasitic c=620f
 XCwell4 idle4 vss cparasitic c=620f
+
+* IDLE TRICKLES
+* The idle followers conduct as the deselected pixel's does, and their gates
+* load vbt as the column's other rows do.
+XMtrickle1 idle1 vbt vdd vdd sg13_hv_pmos w=16u l=5u ng=32     ; 32 rows of 0.5/5
+XMtrickle2 idle2 vbt vdd vdd sg13_hv_pmos w=16u l=5u ng=32     ; 32 rows of 0.5/5
+XMtrickle3 idle3 vbt vdd vdd sg13_hv_pmos w=15.5u l=5u ng=31   ; 31 rows of 0.5/5
+XMtrickle4 idle4 vbt vdd vdd sg13_hv_pmos w=15.5u l=5u ng=31   ; 31 rows of 0.5/5
+
+* IDLE ROWS ON vbl
+* The other rows sample with the global sh, so their loads switch onto a
+* follower node and kick vbl through the loads' gate overlap. One lumped
+* pixel front end, 126 rows wide, stands for them. Its photodiode (pd) comes
+* from the bench.
+XMreset_rows pd rst vrst vss sg13_hv_nmos w=126u l=0.45u ng=126            ; 126 rows of 1/0.45
+XMfollow_rows vdd pd follow_rows follow_rows sg13_hv_nmos w=504u l=1u ng=126 ; 126 rows of 4/1, isolated p-well on the source
+XMbleed_rows follow_rows vbl vss vss sg13_hv_nmos w=50.4u l=2u ng=126      ; 126 rows of 0.4/2
+XMloadsw_rows follow_rows sh loadmid_rows vss sg13_hv_nmos w=126u l=0.45u ng=126 ; 126 rows of 1/0.45
+XMload_rows loadmid_rows vbl vss vss sg13_hv_nmos w=2016u l=2u ng=252      ; 126 rows of 16/2 in two fingers
 
 .ends

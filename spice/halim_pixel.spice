@@ -1,4 +1,4 @@
-.subckt halim_pixel vdd vss pd vrst rst sh plate rs_n col vbl
+.subckt halim_pixel vdd vss pd vrst rst sh plate rs_n col vbl vbt
 
 * RESET
 XMreset pd rst vrst vss sg13_hv_nmos w=1u l=0.45u           ; minimum L for drive with only 0.2 V above vrst plus Vth at ss_cold
@@ -19,5 +19,12 @@ XChold hold plate cap_cmim w=26u l=26u                       ; 1.01 pF at cap ty
 * PMOS FOLLOWER AND ROW SELECT
 XMpfollow vss hold pfollow pfollow sg13_hv_pmos w=30u l=0.5u ng=6 ; W/L of 60 for the column settling; its 15 um2 of gate couples the float drift of pfollow into the hold
 XMselect col rs_n pfollow col sg13_hv_pmos w=12u l=0.45u ng=3 ; well on col: no body effect, so its drop stays flat over the column swing
+
+* TRICKLE
+* About 0.1 uA from vdd keeps the deselected follower conducting, so its source
+* sits one source-gate voltage above the hold node instead of floating. A
+* floating source drifts for as long as the row waits and couples that drift
+* into the hold node through the follower's gate.
+XMtrickle pfollow vbt vdd vdd sg13_hv_pmos w=0.5u l=5u       ; one fifteenth of the vbt diode in halim_bias; own well on vdd
 
 .ends

@@ -125,3 +125,31 @@ def level_at(points, time):
             break
         level = point_level
     return level
+
+
+def test_other_rows_sample_with_every_frame_and_in_no_line():
+    timeline, _ = phases.channel([8e-9, 4e-9])
+    rows = timeline["sh_rows"].points
+    row0 = timeline["sh0"].points
+    rises, falls = edges(rows, 0, "{vdd}"), edges(rows, "{vdd}", 0)
+    assert len(rises) == len(falls) == 9  # the nine frames, none of the eleven lines
+    marks = dict(timeline.marks)
+    samples = sorted((time - phases.SAMPLE_LENGTH) * 1e-6 for name, time in marks.items()
+                     if name.endswith("_sample_end"))
+    assert rises == pytest.approx(samples)
+    assert set(rises) < set(edges(row0, 0, "{vdd}"))
+    for rise, fall in zip(rises, falls):
+        assert fall - rise == pytest.approx(phases.SAMPLE_LENGTH * 1e-6)
+        assert level_at(timeline["rst_rows"].points, rise) == 0
+    resets = edges(timeline["rst_rows"].points, "{vdd}", 0)
+    assert len(resets) == 9
+    assert all(level_at(row0, reset) == 0 for reset in resets)
+
+
+def test_hold_scenario_rereads_each_row_before_the_long_wait():
+    timeline, _ = phases.hold([3.6e-9])
+    marks = dict(timeline.marks)
+    assert marks["first_dark_end"] <= marks["reread_dark_start"] < marks["reread_lit_start"]
+    assert marks["held_dark_start"] - marks["lit_sample_end"] >= 1000.0
+    for label in ("first_dark", "reread_dark", "held_dark"):
+        assert marks[f"{label}_start"] < marks[f"{label}_reselect"] < marks[f"{label}_reset"]

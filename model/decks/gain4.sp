@@ -12,12 +12,13 @@ Vmid vmid_drive 0 {vmid}
 Rmid vmid_drive vmid 100
 
 * BIAS
-xbias vdd 0 vbn vbl vbp vbnc vbpc halim_bias
+xbias vdd 0 vbn vbl vbp vbnc vbpc vbt halim_bias
 
 * PIXEL
 xpd0 pd0 0 halim_photodiode
-xpix0 vdd 0 pd0 vmid rst0 sh0 plate0 rs0_n col vbl halim_pixel
-xcolumn col vdd 0 halim_column
+xpix0 vdd 0 pd0 vmid rst0 sh0 plate0 rs0_n col vbl vbt halim_pixel
+xcolumn col vdd 0 vbl vbt vmid rst_rows sh_rows pd_rows halim_column
+xpd_rows pd_rows 0 halim_photodiode cj=3.15p  ; the column's other 126 photodiodes, dark
 
 * CHARGE AMPLIFIER AT GAIN 4, TRIM AT MID-SCALE
 Vgain0 gsel0_drive 0 {vdd}

@@ -28,9 +28,11 @@ Vcol col 0 {vcol}
 Vhold xpix.hold 0 {hold_dark + boost_guess} ac 0
 
 * PIXEL
-xbias vdd 0 vbn vbl vbp vbnc vbpc halim_bias
+xbias vdd 0 vbn vbl vbp vbnc vbpc vbt halim_bias
 xpd pd 0 halim_photodiode
-xpix vdd 0 pd vmid rst sh plate rs_n col vbl halim_pixel
+xpix vdd 0 pd vmid rst sh plate rs_n col vbl vbt halim_pixel
+xcolumn col vdd 0 vbl vbt vmid vdd 0 pd_rows halim_column
+xpd_rows pd_rows 0 halim_photodiode cj=3.15p  ; the column's other 126 photodiodes, dark
 
 .control
 set num_threads=1

@@ -24,10 +24,11 @@ Vgain2 gsel2 0 {vdd}
 Vhold xpix.hold 0 {hold_dark + boost} ac 0
 
 * PIXEL, COLUMN AND CHARGE AMPLIFIER
-xbias vdd 0 vbn vbl vbp vbnc vbpc halim_bias
+xbias vdd 0 vbn vbl vbp vbnc vbpc vbt halim_bias
 xpd pd 0 halim_photodiode
-xpix vdd 0 pd vmid rst sh plate rs_n col vbl halim_pixel
-xcolumn col vdd 0 halim_column
+xpix vdd 0 pd vmid rst sh plate rs_n col vbl vbt halim_pixel
+xcolumn col vdd 0 vbl vbt vmid vdd 0 pd_rows halim_column
+xpd_rows pd_rows 0 halim_photodiode cj=3.15p  ; the column's other 126 photodiodes, dark
 xamp vdd 0 col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc halim_cdsamp
 xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
 * The summing node floats while phi_rst is low. This inductor closes the loop

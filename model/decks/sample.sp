@@ -27,9 +27,11 @@ Vphi_rst phi_rst 0 {vdd}
 Vphi_col phi_col 0 {vdd}
 
 * PIXEL, COLUMN AND CHARGE AMPLIFIER IN RESET
-xbias vdd 0 vbn vbl vbp vbnc vbpc halim_bias
-xpix vdd 0 pd vmid rst sh plate rs_n col vbl halim_pixel
-xcolumn col vdd 0 halim_column
+xbias vdd 0 vbn vbl vbp vbnc vbpc vbt halim_bias
+xpix vdd 0 pd vmid rst sh plate rs_n col vbl vbt halim_pixel
+xcolumn col vdd 0 vbl vbt vmid vdd sh_rows pd_rows halim_column
+xpd_rows pd_rows 0 halim_photodiode cj=3.15p  ; the column's other 126 photodiodes, dark
+Rsh_rows sh_drive sh_rows 1k
 xamp vdd 0 col out sum vmid phi_rst phi_col vdd vdd vdd vbn vbp vbnc vbpc halim_cdsamp
 xout_wire out 0 cparasitic c=150f
 xadc out 0 cap_cmim w=25.82u l=25.82u

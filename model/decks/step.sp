@@ -19,8 +19,9 @@ Vcol col_drive 0 pwl(0 {vcol} 100n {vcol} 102n {vcol+step})
 Rcol col_drive col 1k
 
 * CHARGE AMPLIFIER WITH ITS LOADS
-xbias vdd 0 vbn vbl vbp vbnc vbpc halim_bias
-xcolumn col vdd 0 halim_column
+xbias vdd 0 vbn vbl vbp vbnc vbpc vbt halim_bias
+xcolumn col vdd 0 vbl vbt vmid vdd 0 pd_rows halim_column
+xpd_rows pd_rows 0 halim_photodiode cj=3.15p  ; the column's other 126 photodiodes, dark
 xamp vdd 0 col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc halim_cdsamp
 xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
 xout_wire out 0 cparasitic c=150f
