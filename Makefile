@@ -12,7 +12,7 @@ CHANNEL_LIGHT := 7.2e-9 3.6e-9
 HOLD_LIGHT := 3.6e-9
 INL_LIGHT := 0 0.9e-9 1.8e-9 2.7e-9 3.6e-9 4.5e-9 5.4e-9 6.3e-9 7.2e-9
 
-.PHONY: all gds phases rtl venv channel hold-start records model model-records logic-bench logic-reset logic-flow plots test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
+.PHONY: all gds phases rtl venv channel hold-start records droop-sweep model model-records logic-bench logic-reset logic-flow plots test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
 
 all: rtl
 
@@ -85,7 +85,9 @@ hold-start: rtl venv
 	signoff sim $(CONFIG) channel --corner tt --samples 0 --at hold_start=0,3.3 --out build/signoff/hold-start
 
 # The crossings of the corner ranges, the comparator's spread at the extreme
-# corners and the 1 ms hold, each at the corners the README lists
+# corners, the 1 ms hold and the hold node's leakage paths, each at the
+# corners the README lists. The leakage deck reads devices by name, so it runs
+# on the pixel schematic.
 RECORDS := signoff sim bench/records.toml
 records: rtl venv gds
 	$(RECORDS) startup --corner ff_hot --at vdd=3.0 --out build/signoff/records-startup-ff-3v0
@@ -100,6 +102,17 @@ records: rtl venv gds
 	$(RECORDS) comparator --corner ff_hot --samples 30 --out build/signoff/records-comparator-ff_hot
 	$(RECORDS) hold --corner ss_cold --out build/signoff/records-hold-ss_cold
 	$(RECORDS) hold --corner ff_hot --out build/signoff/records-hold-ff_hot
+	$(RECORDS) leak_paths --corner ff_hot --schematic --out build/signoff/records-leak_paths-ff_hot
+
+# The droop bench at three corners over temperature and at ff_hot over hold
+# time, with doc/droop_sweep.md and its two plots. SCHEMATIC=1 simulates the
+# pixel schematic and builds no layout. On the extracted pixel, HOLD_CAPACITOR
+# is the number of its cap_cmim instance, which the bench needs to raise the
+# capacitor's series resistance.
+DROOP_SWEEP_OUT ?= build/droop-sweep
+droop-sweep: venv $(if $(SCHEMATIC),,gds)
+	$(PYTHON) scripts/droop_sweep.py --out $(DROOP_SWEEP_OUT) $(if $(SCHEMATIC),--schematic) \
+	  $(if $(HOLD_CAPACITOR),--hold-capacitor $(HOLD_CAPACITOR))
 
 # TESTS
 pytest: venv
