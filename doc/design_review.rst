@@ -16,7 +16,7 @@ The plan was reviewed against the specification before design work started, once
      - A soft reset held high through the hold keeps charging the photodiode as Vt ln(t), so the reference of row 0 sits 146 to 184 mV below that of row 127 and falls under light (about 4% INL). Only the signal sample sees the falling edge of rst (about 30 mV of feedthrough), and one trim code cannot cancel an offset that depends on the row.
      - blocker
      - The pixel uses a hard reset to vrst (tied to vmid, 1.8 V), which erases history. rst falls before the exposure and again in the rewrite, so both samples carry the same edge, and rst is high only between samples.
-     - The channel bench prints offset_before_mv and trim_code at every corner. ``make records`` runs the hold bench, which reads a dark and a lit pixel on the first line and 1 ms after the sample at ss_cold and ff_hot. It shows the 1 ms row 7 to 12 mV lower, which is unmet and listed as pending (see R12 and the PMOS follower note).
+     - The channel bench prints offset_before_mv and trim_code at every corner. ``make records`` runs the hold bench, which reads a dark and a lit pixel on the first line and 1 ms after the sample at ss_cold and ff_hot. With the trickle, vbl's diode at 5 uA and no shunt in the bench, a row read 1 ms after the sample reads within 0.021 mV of the first row at ss_cold and within 0.062 mV at ff_hot, dark and lit (pixel and amplifier extracted, listed in the README).
    * - R2
      - With a 20 uA follower in the level table and a reset level that tracked vdd, the 40 uA column source at fs_hot had only 0.06 to 0.15 V and fell into triode at the dark level (about 3.5% INL).
      - major
@@ -97,3 +97,68 @@ The plan was reviewed against the specification before design work started, once
      - minor
      - Does not apply, since Cin and Cf keep their size.
      - The trimdac bench at tt prints the LSB: 2.42 fC at the summing node, 1.2 mV at the output at gain 1.
+
+Beyond the specification
+------------------------
+
+The plan for the work beyond the specification was reviewed against the specification and the landed netlists, first as a whole and then step by step. The findings are R16 to R25. The hold step is built; low-noise mode, the slice's floorplan with the drawn comparator and shifters, and the bank's bias are not built yet, and their rows stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - In low-noise mode the reset switch's turn-off step (about 30 to 60 mV) and the NMOS follower's change of operating point (about 30 mV) add to the untrimmed -2.8 to -9.9 mV, which gives -60 to -100 mV at the output against the DAC's +/- 38 mV.
+     - blocker for the mode
+     - A mode bit switches a coarse offset capacitor onto sum, sized from the step on the extracted pixel, and the trim runs in the mode that is read.
+     - Not built yet. Planned: the low-noise channel bench over 8 samples of pixel and amplifier mismatch (trim code never 0 or 63, offset within 5 mV) and a logic bench case that changes the mode.
+   * - R17
+     - One halim_bias shared by 64 slices starts in 40 to 75 us against 10 us, and vbp recovers from a neighbour's slewing in about 5 us instead of 80 ns (1.5 mV at gain 1 to 6 mV at gain 4 onto a dark slice).
+     - major
+     - halim_bias becomes the bank's reference, and each slice rebuilds its lines from its own reference with a diode and local decoupling.
+     - Not built yet. Planned: startup with the bank's lumped load and the neighbour row.
+   * - R18
+     - vbl shared by 8192 pixel loads is kicked about 50 mV by the global sample and recovers in about 8 us against the 3 us sample, so the dark level moves with the frame's mean.
+     - major
+     - vbl is rebuilt in each slice. Every bench's vbl carries a column's worth of loads.
+     - Partly built: halim_column now carries the other 126 rows' loads on vbl as switched copies (see R23), in every bench that runs a pixel. The per-slice vbl and the bright-frame case are not built yet.
+   * - R19
+     - A trickle line fed by tens of nA settles in about 0.2 ms, long after the trim starts, and a hold written on a moving vbt carries about 4.5 mV of float-age offset into the trim.
+     - major
+     - vbt comes from a 1.5 uA diode of fifteen trickle units in halim_bias, and the startup bench probes vbt with the other lines.
+     - startup row at five corners (2.97 to 4.42 us, vbt settling in 2.1 to 2.8 us, schematic runs listed in the README). The planted fault vbt_diode_one_unit (the diode entered as one unit) fails it.
+   * - R20
+     - Low-noise channel runs at five corners, a per-pixel column and a neighbour frame would take CI well past 30 minutes.
+     - minor
+     - Low-noise channel at ff_hot only in CI, the rest as a make target, halim_column lumped, the neighbour row on one line.
+     - Not built yet. The CI time is in the README.
+   * - R21
+     - The new rows would take CI from 25.6 to 37 to 43 minutes on 8 cores.
+     - major
+     - Each step pays for what it adds. The hold step was to go back to matched rewrites for the standard trim if a rewrite reads like a first read within 0.3 mV.
+     - The hold bench prints rewrite_dark_mv, a dark row's re-read against its first read. With the trickle it is 5.16 mV at ss_cold and 16.1 mV at ff_hot (``make records``, pixel and amplifier extracted), so the trim stays on fresh dark frames. The CI time is in the README.
+   * - R22
+     - In low-noise mode a rewrite carries no turn-off step while the coarse capacitor adds about 80 mV, so a search on re-reads ends at 63.
+     - blocker for the mode
+     - Each low-noise decision reads the first line of a fresh dark frame in low-noise timing, and halim_ctrl keeps a code per mode.
+     - Not built yet.
+   * - R23
+     - Passive load gates on vbl give its capacitance but not its kick: only the few simulated pixels switch their loads at the global sample, so 1 to 4 mV of a real 30 to 50 mV kick is simulated.
+     - major
+     - The other rows' loads are switched copies: halim_column holds one 126-row front end (reset, NMOS follower, bleed, load switch and load, widths scaled) with its gates on rst_rows, sh_rows and vbl and its photodiode node from the bench.
+     - Every bench that runs a pixel. The hold bench at ss_cold showed the kick: with vbl's diode at 2.5 uA, vbl rose 27 mV when the other rows' loads switched on, fell 30 mV when they switched off and was back within 0.1 mV only about 3 us later, so the first row's rewrite read 0.52 mV off. vbl's diode now carries 5 uA (see the note on the hold bench). The check of the lumped load against 128 extracted pixels and the bright-frame case are not built yet.
+   * - R24
+     - A trickle line on 30 nA misses the 10 us start-up, and too weak a trickle leaves the follower's source short of the hold node at the rewrite's reselect. The supply had 39 uA left at tt before the trickles.
+     - major
+     - Each trickle is a 0.5/5 um copy of the 1.5 uA vbt diode: 80 nA at ss_cold, 100 nA at tt, 135 nA at ff_hot (schematic bias).
+     - The hold bench prints psg_short_mv, the follower's source-gate voltage at the rewrite's reselect against its settled value: 0.059 mV short at ss_cold and 0.085 mV at ff_hot (``make records``, extracted pixel). The supply row counts all 128 trickles and 128 bleeds (see the README).
+   * - R25
+     - The steps each held several steps' work, and the small blocks were to put their pins on slice tracks that nobody had set.
+     - minor
+     - The comparator and shifters are drawn in their own step, which first writes the slice's floorplan.
+     - Not built yet.

@@ -116,10 +116,16 @@ def run_header(folder):
 def read_point(spec, where, value_mv, netlist, schematic=True):
     corner, settings = parse_where(where)
     folder = spec / BENCH / where.replace(" ", "_").replace("=", "_")
-    if schematic != (netlist == "schematic"):
+    # signoff calls a run schematic while any cell in it is, and halim_bias
+    # always is, so an extracted run is told by the pixel's netlist itself.
+    if schematic and netlist != "schematic":
         raise PlotError(f"{folder}: run on the {netlist} netlist")
     if not schematic:
-        check_extracted(folder, ["halim_pixel"])
+        try:
+            check_extracted(folder, ["halim_pixel"])
+        except OSError as error:
+            raise PlotError(f"{folder}/cells.spice: {error.strerror}")
+        netlist = "extracted layout"
     supply, temperature, hold_ms = run_header(folder)
     if "temp" in settings and not math.isclose(spice_number(settings["temp"]), temperature, abs_tol=1e-6):
         raise PlotError(f"{folder}: run at {temperature:g} C, values.csv says temp={settings['temp']}")

@@ -23,6 +23,8 @@ These are engineering notes. Every figure names the run that made it and says wh
 | trim0 to trim5 | input, 0/vddl | | trim DAC code from halim_ctrl |
 | gsel0 to gsel2 | input, 0/vddl | | gain select from halim_ctrl: 111, 011, 001, 000 for gains 1, 2, 4, 8 |
 | out | output | 0.8 to 1.95 V | channel output; dark at vmid, light drives it down; up to 0.15 V above vmid for a moment when Cin meets the column |
+| pd_rows | analog | 1.0 to 1.8 V | photodiode node of the column's other 126 rows, lumped in halim_column (a bench model of 3.15 pF) |
+| rst_rows, sh_rows | input, 0/vdd | | reset and sample of the other rows, which take part in the frame's global reset and sample only |
 
 halim_ctrl, the logic beside the channel, has the pins below.
 
@@ -118,9 +120,29 @@ The transfer curve is linear to within the INL row above. At gain 1 the full wel
 
 The hold capacitor must keep its own kT/C below a quarter LSB of a 10-bit conversion, so C >= 12 kT 2^(2B) / V_FS^2. At 70 C and 1 V this is 59.6 fF. At the hold node's own span, which is smaller because of the NMOS follower's gain and the 0.8 V photodiode range (0.79 V, model at tt), it is 96 fF at 70 C (model, ff_hot).
 
-The droop row allows 5 mV over 1 ms, so C >= I_leak t / dV. The hold node's DC leakage with the plate boosted, read by the model's leakage deck at ff_hot and 70 C, is 18 fA at the worst sampled level (21 fA at fs_hot), so leakage alone needs only 3.6 to 4.3 fF.
+The droop row allows 5 mV over 1 ms, so C >= I_leak t / dV. With the trickle holding every deselected follower's source, the hold node sees leakage alone. On the extracted pixel at ff_hot and 70 C (leak_paths deck, `signoff sim bench/records.toml leak_paths --corner ff_hot --at devices=0 --at hold_capacitor=9` with the levels of an extracted droop run) the worst boosted level draws 1.9 fA, so leakage needs only 0.4 fF for the 5 mV row and 1.9 fF for the 1 mV stretch row.
 
-Neither bound sets the 1 pF. The droop that the bench measures is far above the leakage droop (19 uV from 18 fA at ff_hot). In the plot below (droop bench at ff_hot, `make plots`, extracted pixel) the hold nodes move by 0.5 to 0.7 mV with the boost and by 1.1 to 1.4 mV without it, and almost all of it happens in the first 150 us. That is the PMOS follower's source settling after its row is deselected, carried onto the hold node by the follower's gate capacitance, not a leakage ramp. That coupling, the sample switch's charge injection and the kick when the row is selected again all scale with the ratio of device capacitance to the hold capacitor, which is what keeps it at 1 pF (see doc/notes/pmos-follower-float-drift.md). The spike at 41 us is the droop bench's reference pixel resetting on the shared vrst line; the bench reads only the ends of the window.
+Neither bound sets the 1 pF. What does is the charge that the pixel's own devices move onto the hold node at each edge: the sample switch's injection, the plate step through the follower's gate and the reselect lift all scale with the ratio of device capacitance to the hold capacitor. The droop bench measures 0.010 to 0.019 mV over 1 ms at 70 C across the five corners (CI, extracted pixel), against 0.13 to 1.84 mV before the trickle. That figure carries a numerical floor of a few uV from the kit's MIM model (design note "Droop figures below 5 uV were numerical"). With that floor taken out (the bench's hold_rs at 10 Ohm), the droop is 2.1 uV boosted and 4.2 uV unboosted at ff_hot and 70 C and grows linearly with the hold time (`make droop-sweep HOLD_CAPACITOR=9`, extracted pixel, table in [droop_sweep.md](droop_sweep.md)).
+
+![droop against temperature](droop_temperature.png)
+![droop against hold time](droop_hold_time.png)
+
+The hold node's current by path, in fA into the node, at ff_hot and 70 C (leak_paths deck). 1 fA is about 1 uV over 1 ms on the 0.93 pF of cap bcs. The extracted rows split only the switch's channel from the junctions, because the extracted devices have no names; the schematic rows (`make records`) split further.
+
+| path | dark, boosted | bright, boosted | dark, unboosted | bright, unboosted | netlist |
+|---|---|---|---|---|---|
+| held level (V) | 1.509 | 0.581 | 1.112 | 0.185 | extracted |
+| sample switch channel | -0.15 | +0.78 | +0.25 | +4.03 | extracted |
+| junctions on the hold node | -1.79 | -0.77 | -1.34 | -0.34 | extracted |
+| total | -1.93 | +0.01 | -1.09 | +3.69 | extracted |
+| sample switch channel, subthreshold | 0.00 | 0.00 | 0.00 | +18.4 | schematic |
+| PSP's fixed 1 fS from drain to source | -0.13 | +0.84 | +0.27 | +1.24 | schematic |
+| sample switch junction on the hold side | -1.87 | -0.74 | -1.36 | -0.26 | schematic |
+| gate currents and the capacitor | 0 | 0 | 0 | 0 | schematic |
+
+Without the boost the bright level's channel sets the droop. The boost cuts its subthreshold current by five orders (18 fA to 40 zA on the schematic, where the unboosted bright level sits 57 mV lower than on the extracted pixel), and what is left is the hold-side junction of the sample switch, which the boost raises a little because it raises the hold node. The fixed 1 fS of the PSP model is no leakage of the device but is in every figure, and at 0 C it is nearly all of the droop. The boost therefore buys a factor of about 2 on the extracted pixel at ff_hot and 70 C, and little below 50 C, where the junction and the model's floor dominate.
+
+The plot below (droop bench at ff_hot, `make plots`, extracted pixel) shows the hold nodes over the window.
 
 ![droop against time](droop_time.png)
 
@@ -145,8 +167,10 @@ The model's columns are at the corner's own temperature, the noise bench's at 70
 
 | block | source | figure | source of figure |
 |---|---|---|---|
-| pixel, sample switch and junctions | DC leakage of the boosted hold node | 19 uV (ff_hot), 21 uV (fs_hot) | model |
-| pixel, PMOS follower | source drift while deselected, through its gate | rest of 0.13 to 1.84 mV | droop bench less the model |
+| pixel, sample switch junction on the hold side | leakage of the boosted hold node | 1.9 uV at ff_hot | leak_paths deck, extracted |
+| pixel, sample switch channel | subthreshold and the PSP model's fixed 1 fS | 0.2 to 0.8 uV at ff_hot | leak_paths deck, extracted |
+| pixel, PMOS follower | source drift while deselected, through its gate | none: the trickle holds the source | droop bench |
+| total, measured | | 0.010 to 0.019 mV at 70 C over the corners, a few uV of it numerical | droop bench, extracted |
 
 ### Offset after trim at gain 1
 
@@ -156,7 +180,7 @@ The model's columns are at the corner's own temperature, the noise bench's at 70
 | comparator | offset, 3 sigma | 2.1 mV (tt), 2.7 mV (ff_hot) | comparator bench |
 | total, measured | | 1.60 mV at most over 41 runs | channel bench |
 
-The trim search keeps a bit while out stays above vmid, so it ends on the highest code that still leaves out above the threshold. The residual is therefore one-sided, 0 to 1 LSB, not the half LSB either way of the offset budget in HALIM architecture, section Budgets. The sum of the worst terms, 3.9 mV at ff_hot, stays within 5 mV. A row read 1 ms after the sample reads at most 1.14 mV lower (hold bench, an upper bound set by the bench's shunt), which still leaves it within 5 mV.
+The trim search keeps a bit while out stays above vmid, so it ends on the highest code that still leaves out above the threshold. The residual is therefore one-sided, 0 to 1 LSB, not the half LSB either way of the offset budget in HALIM architecture, section Budgets. The sum of the worst terms, 3.9 mV at ff_hot, stays within 5 mV. A row read 1 ms after the sample reads within 0.021 mV (ss_cold) and 0.062 mV (ff_hot) of the frame's first row, dark and lit (hold bench with no shunt, `make records`, pixel and amplifier extracted), so every row of a frame keeps the trimmed offset.
 
 ### Gain error at gain 1
 

@@ -55,3 +55,13 @@ Every figure is one `signoff sim` run at the corner named, with no mismatch samp
 | 1: XMpark 4/2 um on vbl | -9.55, -6.85 | -12.02, -8.74 | 0.019 | 0.70 at tt, 0.83 at ff_hot | 0.633 | 183.2 | tt: gain 0.995, offset 0.81 mV, 261 uA, code 26; ss_cold: 0.997, 0.01 mV, code 26; sf_cold: 0.996, 0.28 mV, code 27 | no: hold missed, gain 0.003 below its bound |
 | 2: XMpreset_rs and XMpreset_sh, 0.5/0.5 um | -0.96, -0.70 | -1.02, -0.93 | 4.39 | 0.53 at tt, 0.62 at ff_hot | 0.634 | 183.2 | tt: gain 0.966, offset 0.26 mV, 261 uA, code 27; ff_hot: 0.957, 0.74 mV, code 27 | hold met, droop margin lost |
 | unchanged, 10 TOhm hold bench | -0.99, -0.69 | -1.14, -0.90 | 1.84 | not rerun | not rerun | not rerun | not rerun | hold met |
+
+## Attempt 3: a trickle from vdd into the follower's source
+A 0.5/5 um PMOS from vdd into pfollow, its gate on a new line vbt, keeps the deselected follower conducting at about 0.1 uA (80 nA at ss_cold, 135 nA at ff_hot). pfollow then sits one source-gate voltage above the hold node in every row at every moment, so it neither drifts nor depends on how long the row has waited. vbt comes from a diode of fifteen such units in halim_bias (1.5 uA at tt), so the 128 trickles of a column are 1:15 copies and vbt settles with the other lines.
+
+| design | droop, worst of five corners (mV) | droop unboosted (mV) | inl at ff_hot (%) | settle at ss_cold (ns) | supply at tt (uA) |
+|---|---|---|---|---|---|
+| unchanged | 1.84 (extracted) | 3.31 at ff (architecture's runs) | 0.65 | 183 | 261 |
+| trickle | 0.0199 at ff_hot (extracted) | 0.0151 at ff_hot (extracted) | 0.69 (extracted) | 183.5 (extracted) | 287.1 (extracted, with the other rows' bleeds and trickles and vbl's diode at 5 uA) |
+
+The droop figures are from `signoff run signoff/halim_pixel.toml` on the redrawn pixel, the others from `signoff sim` runs at the corner named. The readout gain at tt stayed at 0.965 and the trimmed offset at 0.2 mV (channel bench at tt, extracted). The trickle is kept.
