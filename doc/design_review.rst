@@ -46,7 +46,7 @@ The plan was reviewed against the specification before design work started, once
      - The first trim decision reads a hold node that no frame has written (0 V after power-up), so the output sits at a rail and the MSB is forced. About half of the mismatch samples then end 14 to 15 mV off.
      - major
      - The trim starts with a dark frame and one discarded line, and the logic takes no decision on the discarded line.
-     - The channel bench sets the hold nodes by .ic from hold_start, and ``make hold-start`` runs it from 0 V and from vdd. With the trim on fresh dark frames and the layouts extracted, the run at tt (listed in the README) ended at codes 27 and 26, one LSB apart, because the sixth decision read within 0.2 mV of vmid in both (offsets 0.1 and 1.1 mV). The first circuit's runs ended at 30 from both starts. The logic testbench (bench/logic/halim_ctrl_tb.sv) checks that the discarded line changes neither the code nor done, with cmp at 0 and at 1.
+     - The channel bench sets the hold nodes by .ic from hold_start, and ``make hold-start`` runs it from 0 V and from vdd. With the trickle in the pixel and the layouts extracted, the run at tt (listed in the README) ends at code 24 from both starts, with an offset after trim of -0.24 mV. Before the trickle it ended at codes 27 and 26, one LSB apart, because the sixth decision read within 0.2 mV of vmid in both. The first circuit's runs ended at 30 from both starts. The logic testbench (bench/logic/halim_ctrl_tb.sv) checks that the discarded line changes neither the code nor done, with cmp at 0 and at 1.
    * - R8
      - The stability row took the worst of the four gain settings and missed the reset phase, where the feedback factor is 1 through the reset switch. A 14 kOhm switch puts a pole below the 24 MHz crossover and leaves about 40 degrees.
      - major
@@ -131,7 +131,7 @@ The plan for the work beyond the specification was reviewed against the specific
      - A trickle line fed by tens of nA settles in about 0.2 ms, long after the trim starts, and a hold written on a moving vbt carries about 4.5 mV of float-age offset into the trim.
      - major
      - vbt comes from a 1.5 uA diode of fifteen trickle units in halim_bias, and the startup bench probes vbt with the other lines.
-     - startup row at five corners (2.97 to 4.42 us, vbt settling in 2.1 to 2.8 us, schematic runs listed in the README). The planted fault vbt_diode_one_unit (the diode entered as one unit) fails it.
+     - startup row at five corners, with vbt among the probed lines and the whole column on vbl and vbt: 2.6 to 4.1 us, vbt settling in 2.0 to 2.8 us (CI run in the README). The planted fault vbt_diode_one_unit (the diode entered as one unit) fails it.
    * - R20
      - Low-noise channel runs at five corners, a per-pixel column and a neighbour frame would take CI well past 30 minutes.
      - minor

@@ -8,7 +8,7 @@ HALIM is the global-shutter pixel readout channel of a disposable contact-imagin
   (bench) --> halim_pixel x 128 rows -- col --> halim_cdsamp -- out --+--> 1 pF (ADC)
               rst sh plate rs_n vrst=vmid  |      |     ^ gsel[2:0]  |
                                     halim_column  sum                +--> halim_comparator --> halim_lsdn --> cmp
- halim_bias --> vbn vbl vbp vbnc vbpc             ^                              ^ vmid
+ halim_bias --> vbn vbl vbp vbnc vbpc vbt         ^                              ^ vmid
                                           halim_trimdac <-- halim_lsup x 9 <-- kit buffers <-- halim_ctrl
                                                  trim[5:0]                                     (SAR trim, gain decode)
 ```
@@ -34,25 +34,30 @@ At power-up the trim search reads one line of each row after a dark frame, with 
 
 The pixel's NMOS follower sits in an isolated p-well tied to its source, so its gain has no body effect. A 50 nA bleed device on vbl keeps it conducting while sh is low, and the 2 uA load on vbl conducts only while sh is high.
 
+A trickle of about 0.1 uA from vdd, a 0.5/5 um PMOS on vbt, keeps the deselected PMOS follower conducting too. Its source then sits one source-gate voltage above the hold node in every row at every moment, instead of floating and drifting for as long as the row waits, so the drift no longer couples into the hold node and the reselect lift no longer depends on the row's wait. vbt comes from a 1.5 uA diode of fifteen trickle units in halim_bias, so it settles with the other bias lines at power-up.
+
+Every bench that runs a pixel carries the column's other 126 rows in halim_column: their trickles on vbt, and their loads, load switches and bleeds on vbl as one lumped front end whose sh and rst follow the global sample, so the kick that the global sample gives vbl is simulated.
+
 ## Results
 
-Every figure below comes from the CI run listed under Runs, with halim_pixel and halim_cdsamp simulated from their extracted layouts and the other blocks from their schematics. A figure is the worst over the five corners unless a corner is named.
+Every figure below comes from the CI run on commit 5479f00 listed under Runs, with halim_pixel and halim_cdsamp simulated from their extracted layouts and the other blocks from their schematics. A figure is the worst over the five corners unless a corner is named.
 
 | row | limit | figure | worst at |
 |---|---|---|---|
-| function_tt: readout gain, trim and two-pixel pattern at tt | 0.70 to 1.00 V/V | 0.964 V/V | tt |
-| function: the same at every corner, 8 mismatch samples each | 0.70 to 1.00 V/V | 0.954 to 0.971 V/V | ss_cold, sample 1 |
-| offset after trim at gain 1, magnitude | at most 5 mV | 1.60 mV | ff_hot, sample 1 |
-| supply current at tt | at most 300 uA | 261 uA | tt |
-| hold droop over 1 ms at 70 C | at most 5 mV | 0.13 to 1.84 mV | ss_cold |
+| function_tt: readout gain, trim and two-pixel pattern at tt | 0.70 to 1.00 V/V | 0.965 V/V | tt |
+| function: the same at every corner, 8 mismatch samples each | 0.70 to 1.00 V/V | 0.953 to 0.972 V/V | ss_cold, sample 6 |
+| offset after trim at gain 1, magnitude | at most 5 mV | 1.23 mV | tt, sample 1 |
+| supply current at tt | at most 300 uA | 287 uA | tt |
+| hold droop over 1 ms at 70 C | at most 5 mV | 0.010 to 0.019 mV | tt |
+| hold droop, stretch | at most 1 mV | 0.010 to 0.019 mV, met | tt |
 | gain at setting 4 | 3.92 to 4.08 | 3.973 to 3.980 | ff_hot |
 | settling at gain 4 to 1 mV | at most 200 ns | 129 to 183 ns | ss_cold |
-| INL at gain 1 | at most 1% | 0.53 to 0.65% | ff_hot |
-| noise at the photodiode at 70 C, estimate | at most 1 mV rms | 0.634 to 0.641 mV rms | ff_hot |
-| loop phase margin, four gains and reset | at least 60 deg | 70.8 deg | fs_hot |
+| INL at gain 1 | at most 1% | 0.49 to 0.69% | ff_hot |
+| noise at the photodiode at 70 C, estimate | at most 1 mV rms | 0.627 to 0.633 mV rms | ff_hot |
+| loop phase margin, four gains and reset | at least 60 deg | 70.9 deg | fs_hot |
 | bias start-up | at most 10 us | 2.6 to 4.1 us | ss_cold |
 | comparator offset sigma, 30 samples (schematic) | at most 1 mV | 0.70 mV | tt |
-| model against transistors, gain at setting 4 | at most 1% | 0.02 to 0.21% | fs_hot |
+| model against transistors, gain at setting 4 | at most 1% | 0.009 to 0.078% | tt |
 | the model's own amplifier gain at setting 4 (own row) | 3.92 to 4.08 | 3.981 | tt |
 | logic testbench failures | 0 | 0 | |
 | unknown outputs after reset (Icarus) | 0 | 0 | |
@@ -60,13 +65,15 @@ Every figure below comes from the CI run listed under Runs, with halim_pixel and
 | setup and hold slack, slow corner, 5% derate | at least 0 ns | 11.31 and 0.258 ns | |
 | setup and hold slack, fast corner, 5% derate | at least 0 ns | 11.60 and 0.079 ns | |
 
-The row model_amplifier_gain4 is the project's own. It holds the model's gain to the limits of the gain row, so that a slip in the drawn amplifier moves a figure of the model as well as the transistors' gain. The planted faults are all caught: bias_no_startup fails startup, ctrl_decision_bit fails logic_bench with 5409 failures, and cdsamp_cf1_unit (the gain-4 feedback unit entered and drawn at 11.91 um) fails gain4 at 4.29 and the model's gain at 4.30.
+The row model_amplifier_gain4 is the project's own. It holds the model's gain to the limits of the gain row, so that a slip in the drawn amplifier moves a figure of the model as well as the transistors' gain. The planted faults are all caught: bias_no_startup and vbt_diode_one_unit (the vbt diode entered as one trickle unit instead of fifteen, so the reference's trickle carries 1.2 to 2.0 uA against its 50 to 150 nA range) fail startup with 140 us, ctrl_decision_bit fails logic_bench with 5409 failures, and cdsamp_cf1_unit (the gain-4 feedback unit entered and drawn at 11.91 um) fails gain4 at 4.30 and the model's gain at 4.30.
 
-The extracted netlists mark their devices as drawn (pre_layout=0), which takes part of the PMOS follower's overlap capacitance out of the model, and that capacitance carries the follower's drift onto the hold node. The droop deck on the pixel schematic gave 3.15 mV at ss_cold (a `signoff sim` run), still within 5 mV. Whether Magic's extraction supplies that overlap instead has not been checked.
+The droop row is now set by leakage alone, because the trickle holds every deselected follower's source. Before it, the extracted pixel drooped 0.13 to 1.84 mV, almost all of it the follower's floating source coupling into the hold node. Most of the bench's figure in CI is a numerical floor that the kit's MIM model leaves on a hold node above 1 V; with it taken out, as in the droop sweep below, the droop at 70 C is 2.1 uV boosted and 1.2 to 4.2 uV unboosted (doc/notes/droop-microvolt-floor.md). In CI the droop deck's operating point converges only through ngspice's transient fallback, which signoff notes; the hold nodes are written by the bench's own samples long before the hold window opens.
 
-The stretch rows are missed and gate nothing: droop 1.84 mV against 1 mV at ss_cold, and noise 0.641 mV rms against 0.6 mV. Two hard resets on the 28 fF photodiode node (0.58 mV at 70 C) and the two hold samples already give at least 0.61 mV.
+The noise stretch row is missed and gates nothing: 0.633 mV rms against 0.6 mV. Two hard resets on the 28 fF photodiode node (0.58 mV at 70 C) and the two hold samples already give at least 0.61 mV.
 
-The channel run also prints the figures of the design review. Over the 41 channel runs the trim code lies between 23 and 29 (never 0 or 63), the untrimmed offset (offset_before_mv, on a fresh frame at code 100000) between -9.9 and -2.8 mV, and offset_signed_mv between -1.60 and +1.58 mV with a mean of +0.26 mV. The trim ends 0 to 1 LSB above the comparator's threshold (see Logic), which is why the mean is positive. The full-scale span at gain 1 is 0.756 to 0.769 V. The column source keeps at least 260 mV above saturation at the dark level (fs_hot, sample 2). After the power-up frame out stays between 1.05 and 1.95 V. Its top is a short kick of up to 0.15 V above vmid when Cin meets the column at the start of a reset read, and the lowest level is the full-scale pixel at gain 1. Supply current, judged at tt only, reaches 364 uA at ff_hot.
+The supply row counts what a 128-row column draws: the 128 trickles (12.8 uA at tt), the 128 bleeds (6.4 uA), the vbt diode (1.5 uA) and vbl's diode at 5 uA, which together take the channel from 261 to 287 uA at tt. At ff_hot it reaches 400 uA; the row is judged at tt only.
+
+The channel run also prints the figures of the design review. Over the 41 channel runs the trim code lies between 16 and 28 (never 0 or 63), the untrimmed offset (offset_before_mv, on a fresh frame at code 100000) between -18.9 and -4.5 mV, and offset_signed_mv between -1.10 and +1.23 mV with a mean of +0.10 mV. The untrimmed offset at ff_hot moved from about -10 to -19 mV with the trickle, because a frame's sample and a rewrite of the same dark level differ by about 17 mV there (doc/notes/rewrite-float-age.md); it stays within 60% of the DAC's +/- 38 mV. The trim ends 0 to 1 LSB above the comparator's threshold (see Logic), which is why the mean is positive. The full-scale span at gain 1 is 0.755 to 0.769 V. The column source keeps at least 270 mV above saturation at the dark level (fs_hot, sample 2). After the power-up frame out stays between 1.05 and 1.96 V. Its top is a short kick of up to 0.16 V above vmid when Cin meets the column at the start of a reset read, and the lowest level is the full-scale pixel at gain 1.
 
 Only a last line of SIGNOFF PASS from `signoff run` signs the design off. Every row and part that is not met stands in [signoff/pending](signoff/pending) with its best figure and the reason, and CI prints that list after every run. The datasheet, with the error budget and the hold capacitor's sizing, is [doc/datasheet.md](doc/datasheet.md).
 
@@ -74,13 +81,13 @@ Only a last line of SIGNOFF PASS from `signoff run` signs the design off. Every 
 
 | block | file | contents |
 |---|---|---|
-| halim_pixel | spice/halim_pixel.spice, layout/halim_pixel.py | hard reset from vrst, NMOS follower in an isolated p-well with a 50 nA bleed and a 2 uA load on vbl that conducts only while sh is high, NMOS sample switch, 1 pF cap_cmim hold with its far plate on plate, 30/0.5 um PMOS follower in its own well, PMOS row select |
-| halim_column | spice/halim_column.spice | 5.1 mm column wire and the 127 idle row selects, as four taps |
+| halim_pixel | spice/halim_pixel.spice, layout/halim_pixel.py | hard reset from vrst, NMOS follower in an isolated p-well with a 50 nA bleed and a 2 uA load on vbl that conducts only while sh is high, NMOS sample switch, 1 pF cap_cmim hold with its far plate on plate, 30/0.5 um PMOS follower in its own well, PMOS row select, 0.1 uA trickle on vbt into the follower's source |
+| halim_column | spice/halim_column.spice | 5.1 mm column wire and the other 126 rows: their row selects, followers and trickles as four taps, and their pixel front ends (reset, NMOS follower, bleed, load switch and load) as one lumped copy on vbl, driven from a bench photodiode node |
 | halim_cdsamp | spice/halim_cdsamp.spice, layout/halim_cdsamp.py | 60 uA column source, column switch, Cin, switched Cf for gains 1, 2, 4 and 8, reset switch, folded-cascode OTA, 2.4 pF MIM decoupling on each bias line |
 | halim_trimdac | spice/halim_trimdac.spice | 6-bit binary-weighted cap_cmim DAC behind a series capacitor, half-LSB shift |
 | halim_comparator | spice/halim_comparator.spice | preamplifier with rhigh loads and an output clamp, StrongARM latch and SR latch |
 | halim_lsdn, halim_lsup | spice/halim_lsdn.spice, spice/halim_lsup.spice | level shifters from 3.3 V to 1.2 V and back |
-| halim_bias | spice/halim_bias.spice | beta multiplier with start-up, five bias lines including vbl for the pixel loads |
+| halim_bias | spice/halim_bias.spice | beta multiplier with start-up, six bias lines including vbl for the pixel loads and vbt for the pixel trickles |
 | halim_channel | spice/halim_channel.spice | bias, two pixels, column, amplifier, DAC, comparator, shifters and kit buffers on every logic pin |
 | halim_ctrl | rtl/halim_ctrl.sv | SAR trim search and gain decode, run in ngspice through d_cosim and Icarus |
 | model | model/halim_model.py, model/characterise.py, model/decks/ | behavioural model of the channel and the block runs that feed it |
@@ -123,7 +130,7 @@ The search keeps a bit while out stays above vmid, so it ends on the highest cod
 
 Each drawn block is a klayout.db script that places the kit's PCells one at a time and writes build/gds/CELL.gds (`make gds`). Its own configuration (signoff/halim_pixel.toml, signoff/halim_cdsamp.toml) checks DRC, LVS and one row on the extracted block, and signoff/halim.toml simulates both blocks from their extracted layouts in every bench.
 
-- halim_pixel is 40 by 40 um, the array's pitch. The hold capacitor lies over the transistors, and the left 12 um are kept clear for the photodiode. The follower sits in the kit's 8 by 8 um isolbox. signoff's LVS cannot match the isolbox itself, so the schematic leaves it out (see the pending list and doc/notes/isolated-pwell-lvs.md).
+- halim_pixel is 40 by 40 um, the array's pitch. The hold capacitor lies over the transistors, and the left 12 um are kept clear for the photodiode. The follower sits in the kit's 8 by 8 um isolbox. signoff's LVS cannot match the isolbox itself, so the schematic leaves it out (see the pending list and doc/notes/isolated-pwell-lvs.md). The trickle lies below the PMOS follower in an n-well of its own on vdd, 1.8 um from the follower's well, and vbt is a sixth Metal3 column line at x = 32.7 um, beside vbl.
 - halim_cdsamp is about 345 by 165 um. Cin and Cf are 16 unit capacitors in a 4 by 4 common-centroid array inside a ring of dummies, the summing node runs on TopMetal1 only, the input pair is interleaved in ABBA groups, and the four decoupling capacitors lie over the OTA with a Metal4 shield under the vbp plate.
 - The planted layout fault (tests/faults/pixel_hold_via.patch) leaves out the via on the hold node, and LVS catches it.
 
@@ -149,6 +156,8 @@ The tests build both layouts, run the unit tests of the measurement scripts and 
 
     make test
 
+On 8 cores the whole CI run takes 28 min 25 s (the run under Runs), against 25 min 38 s before the trickle and the other rows' loads. The specification rows of halim took 1404 s against 1354 s, and the planted faults 253 s against 134 s, since the new fault reruns the startup row at five corners. The matched rewrite that was to pay for this does not read like a first read (see Runs), so the trim keeps its fresh dark frames.
+
 `make model` runs the model bench at one corner (CORNER=tt by default), `make model-records` at all five with its table and curves, and `make plots` writes the droop and settling plots of the datasheet. `make logic-bench`, `make logic-reset` and `make logic-flow` run the logic checks by themselves.
 
 One bench at one corner runs with `make sim-BENCH CORNER=ss_cold` (for example `make sim-settle`). `make phases` rewrites the generated phase files of the frame benches from scripts/phases.py. `make records` runs the checks that CI leaves out (listed under Runs) through bench/records.toml, which adds two crossed corners and the hold bench to the sign-off configuration.
@@ -159,13 +168,13 @@ All runs are on this machine (8 cores). halim_pixel and halim_cdsamp are simulat
 
 | run | command | what it gave |
 |---|---|---|
-| CI, first | `.ci/run` on a clean clone of commit 81ae72a, with an empty HOME and shared/ beside it | every figure under Results. `signoff run signoff/halim.toml` passed all 21 specification items in 1326 s, and three of the four planted faults. The fourth, cdsamp_cf1_unit aimed at the model's row, was an error: its GDS build ran at the same time as that of the same patch aimed at the gain row, and the kit's PCell library, which writes fixed-name files into the temporary folder, broke it (doc/notes/klayout-pcell-temp-race.md). The whole run took 24 min 32 s |
-| CI | `.ci/run` on a clean clone of commit 2488f92, with an empty HOME and shared/ beside it | the same figures as the first run, item for item. `signoff run` passed all 21 specification items of halim (1354 s) and all four planted faults (134 s), and ended in SIGNOFF PASS for halim, halim_pixel and halim_cdsamp. The whole run took 25 min 38 s |
-| model records | `make model-records` on commit 81ae72a | doc/model_corners.md and the two model curves |
-| plots | `make plots` on commit 8fee7bd | doc/droop_time.png and doc/settle_step.png; the benches gave droop 0.692 and 1.41 mV (boosted, not) at ff_hot and settling 183 and 155 ns at ss_cold and tt, as in CI |
-| records | `make records`, each line run once | the table below |
+| CI | `.ci/run` on a clean clone of commit 5479f00, with an empty HOME and shared/ beside it | every figure under Results. `signoff run signoff/halim.toml` passed all 21 specification items in 1404 s (41 channel runs of 170 to 197 s each) and all five planted faults in 253 s, and ended in SIGNOFF PASS, as did halim_pixel and halim_cdsamp. The whole run took 28 min 25 s on 8 cores |
+| model records | `make model-records` on commit 5479f00 (its five corners run side by side, then model/report.py) | doc/model_corners.md and the two model curves |
+| plots | `make plots` on commit 5479f00 | doc/droop_time.png and doc/settle_step.png; the benches gave droop 0.0193 and 0.0128 mV (boosted, not) at ff_hot and settling 183.5 and 155.7 ns at ss_cold and tt |
+| droop sweep | `make droop-sweep HOLD_CAPACITOR=9` on commit 5479f00 (122 s) | doc/droop_sweep.md, doc/droop_temperature.png and doc/droop_hold_time.png, below |
+| records | `make records` on commit 5479f00, each line run once (9 min 31 s) | the table below |
 
-Runs outside CI (`make records`). The comparator and hold lines are on the netlists and benches of commit 81ae72a. The others are on those of commit 6836cdd, which differ only in the comparator, whose offset figures are the ones listed here.
+Runs outside CI (`make records`), on the netlists and benches of commit 5479f00.
 
 | case | corner | result |
 |---|---|---|
@@ -176,14 +185,22 @@ Runs outside CI (`make records`). The comparator and hold lines are on the netli
 | gain at setting 4, cap bcs on ss MOS | ss, 0 C, 3.0 V | 3.976, met |
 | settling, cap bcs on ss MOS | ss, 0 C, 3.0 V | 142 ns, met |
 | comparator offset sigma, 30 samples | ss_cold | 0.62 mV, met |
-| comparator offset sigma, 30 samples | ff_hot | 0.90 mV, met (1.07 mV before the latch was widened, doc/notes/comparator-offset-ff-hot.md) |
+| comparator offset sigma, 30 samples | ff_hot | 0.90 mV, met |
 | level shifters | sf_cold (sf, 0 C, vdd 3.6 V, vddl 1.08 V) | delay 2.39 ns up, 0.33 ns down, outputs at the rails |
 | level shifters | fs_hot (fs, 70 C, vdd 3.0 V, vddl 1.32 V) | delay 2.71 ns up, 0.44 ns down, outputs at the rails |
-| dark and half-scale pixel read 1 ms after the sample against the first line | ss_cold | 0.99 and 0.69 mV lower |
-| the same | ff_hot | 1.14 and 0.90 mV lower |
+| dark and half-scale row read 1 ms after the sample against the first row | ss_cold | 0.021 mV lower and 0.009 mV lower |
+| the same | ff_hot | 0.015 mV lower and 0.062 mV higher |
+| a dark row read a second time right after its first read (rewrite_dark_mv) | ss_cold, ff_hot | 5.16 and 16.1 mV higher, so the trim stays on fresh dark frames |
+| follower's source-gate voltage at the rewrite's reselect, short of its settled value (psg_short_mv) | ss_cold, ff_hot | 0.059 and 0.085 mV |
+| hold node current by path (leak_paths, pixel schematic) | ff_hot | see the datasheet's section on the hold capacitor |
 
-The shifter crossings are the sf_cold and fs_hot corners themselves, so CI runs them too, though the shifters bench has no limit row. The hold bench keeps a 10 TOhm shunt on every node so that its operating point converges at ff_hot, and that shunt alone takes about 1 mV from a dark hold node in 1 ms, so the 1 ms figures are upper bounds. With the worst trimmed offset of 1.60 mV a row read 1 ms after the sample stays within about 2.8 mV. The earlier figures of 9.5 and 11.7 mV came from a 1 TOhm shunt in the bench (doc/notes/hold-bench-shunt.md).
+The shifter crossings are the sf_cold and fs_hot corners themselves, so CI runs them too, though the shifters bench has no limit row. The hold bench runs without a shunt, with gmin at 1e-18 and ngspice's default abstol (doc/notes/hold-bench-operating-point.md). It prints droop_held_mv, the late row's own hold-node change over the 1 ms wait, which is 0.009 mV at ss_cold and 0.012 mV at ff_hot, so the bench's settings hide no drift. Before vbl's diode was doubled to 5 uA, the first row read 0.52 mV off at ss_cold, because its rewrite fell in vbl's recovery from the other rows' loads switching off.
 
-`make hold-start` runs the channel at tt with the hold nodes starting at 0 V and at vdd. On commit 6836cdd, before the comparator was widened, it ended at code 27 from 0 V and 26 from vdd, with offsets after trim of 0.1 and 1.1 mV: the sixth decision read within 0.2 mV of vmid in both runs, so the last bit fell either way. `make channel` on the same commit gave the plot below (code 27, offset -5.7 mV before the trim and 0.1 mV after, readout gains 0.954 and 0.964).
+The droop sweep takes out the numerical floor that the kit's MIM model leaves at a few uV (doc/notes/droop-microvolt-floor.md) by raising the hold capacitor's series resistance to 10 Ohm, and finds the capacitor in the extracted pixel by its instance number (9 in the netlist that Magic extracts from the present layout). On the extracted pixel the boosted droop over 1 ms is 0.5 to 0.8 uV from 0 to 27 C and 2.1 uV at 70 C, and the unboosted one 1.0 to 1.3 uV and 1.2 to 4.2 uV. It grows linearly with the hold time.
+
+![droop against temperature](doc/droop_temperature.png)
+![droop against hold time](doc/droop_hold_time.png)
+
+`make hold-start` runs the channel at tt with the hold nodes starting at 0 V and at vdd. On commit 5479f00 both runs ended at code 24 with an offset after trim of -0.24 mV (untrimmed -9.45 and -9.37 mV). `make channel` on the same commit gave the plot below (code 24, offset -9.4 mV before the trim and -0.2 mV after, readout gains 0.954 and 0.965).
 
 ![out during the trim search, the dark line and the two-pixel frame at tt](doc/channel_out.png)

@@ -89,24 +89,24 @@ Minimum and maximum are over the five corners and their mismatch samples, typica
 
 | parameter | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|
-| readout gain at gain 1, pd to out, 8 mismatch samples a corner | 0.954 | 0.964 | 0.971 | V/V | 0.70 to 1.00 | CI, channel bench, extracted |
-| offset after trim at gain 1, magnitude, 41 runs | 0.05 | | 1.60 | mV | 5 | CI, channel bench, extracted |
-| supply current, analog and logic | 190 | 261 | 364 | uA | 300 at tt | CI, channel bench, extracted |
-| hold droop over 1 ms at 70 C | 0.13 | 0.81 | 1.84 | mV | 5 | CI, droop bench, extracted pixel |
+| readout gain at gain 1, pd to out, 8 mismatch samples a corner | 0.953 | 0.965 | 0.972 | V/V | 0.70 to 1.00 | CI, channel bench, extracted |
+| offset after trim at gain 1, magnitude, 41 runs | 0.01 | | 1.23 | mV | 5 | CI, channel bench, extracted |
+| supply current, analog and logic | 207 | 287 | 400 | uA | 300 at tt | CI, channel bench, extracted |
+| hold droop over 1 ms at 70 C | 0.010 | 0.019 | 0.019 | mV | 5 | CI, droop bench, extracted pixel |
 | amplifier gain at setting 4, column to out | 3.973 | 3.977 | 3.980 | V/V | 3.92 to 4.08 | CI, gain bench, extracted |
 | settling of a 1 V step at gain 4 to 1 mV | 129 | 156 | 183 | ns | 200 | CI, settle bench, extracted |
-| INL at gain 1 over 0.8 V at pd | 0.53 | 0.58 | 0.65 | % | 1 | CI, inl bench, extracted |
-| noise at pd, gain 1, 70 C (estimate from .noise) | 0.634 | 0.637 | 0.641 | mV rms | 1 | CI, noise bench, extracted |
-| loop phase margin, four gains and reset | 70.8 | 73.2 | 74.1 | deg | 60 | CI, loop bench, extracted |
-| bias start-up | 2.6 | 3.2 | 4.1 | us | 10 | CI, startup bench, schematic bias with extracted loads |
+| INL at gain 1 over 0.8 V at pd | 0.49 | 0.60 | 0.69 | % | 1 | CI, inl bench, extracted |
+| noise at pd, gain 1, 70 C (estimate from .noise) | 0.627 | 0.630 | 0.633 | mV rms | 1 | CI, noise bench, extracted |
+| loop phase margin, four gains and reset | 70.9 | 73.2 | 74.1 | deg | 60 | CI, loop bench, extracted |
+| bias start-up, vbt included | 2.6 | 3.2 | 4.1 | us | 10 | CI, startup bench, schematic bias with extracted loads |
 | comparator offset sigma, 30 samples | 0.62 | 0.70 | 0.90 | mV | 1 at tt | CI (tt) and make records (ss_cold, ff_hot), schematic |
-| model against transistors, gain at setting 4 | 0.02 | 0.05 | 0.21 | % | 1 | CI, model bench, extracted |
+| model against transistors, gain at setting 4 | 0.009 | 0.078 | 0.078 | % | 1 | CI, model bench, extracted |
 | conversion gain at pd | 5.68 | 5.68 | 5.69 | uV/e- | | model |
 | full well, gain 1 (0.8 V at pd) | 140.6 | 140.7 | 140.9 | ke- | | model |
-| full well, gain 8 (1 V at out) | 22.7 | 22.8 | 23.0 | ke- | | model |
-| read noise, gain 1, at the corner's temperature | 98 | 104 | 111 | e- rms | | model |
-| dynamic range, gain 1 | 62.0 | 62.7 | 63.1 | dB | | model |
-| dynamic range, gain 8 | 46.5 | 47.0 | 47.5 | dB | | model |
+| full well, gain 8 (1 V at out) | 22.8 | 22.8 | 23.0 | ke- | | model |
+| read noise, gain 1, at the corner's temperature | 97 | 102 | 110 | e- rms | | model |
+| dynamic range, gain 1 | 62.1 | 62.8 | 63.2 | dB | | model |
+| dynamic range, gain 8 | 46.6 | 47.1 | 47.6 | dB | | model |
 | trim step at gain 1 | 1.173 | 1.180 | 1.187 | mV | | model (trim DAC schematic) |
 
 The model's table at every corner and gain is in [model_corners.md](model_corners.md).
@@ -122,7 +122,7 @@ The hold capacitor must keep its own kT/C below a quarter LSB of a 10-bit conver
 
 The droop row allows 5 mV over 1 ms, so C >= I_leak t / dV. With the trickle holding every deselected follower's source, the hold node sees leakage alone. On the extracted pixel at ff_hot and 70 C (leak_paths deck, `signoff sim bench/records.toml leak_paths --corner ff_hot --at devices=0 --at hold_capacitor=9` with the levels of an extracted droop run) the worst boosted level draws 1.9 fA, so leakage needs only 0.4 fF for the 5 mV row and 1.9 fF for the 1 mV stretch row.
 
-Neither bound sets the 1 pF. What does is the charge that the pixel's own devices move onto the hold node at each edge: the sample switch's injection, the plate step through the follower's gate and the reselect lift all scale with the ratio of device capacitance to the hold capacitor. The droop bench measures 0.010 to 0.019 mV over 1 ms at 70 C across the five corners (CI, extracted pixel), against 0.13 to 1.84 mV before the trickle. That figure carries a numerical floor of a few uV from the kit's MIM model (design note "Droop figures below 5 uV were numerical"). With that floor taken out (the bench's hold_rs at 10 Ohm), the droop is 2.1 uV boosted and 4.2 uV unboosted at ff_hot and 70 C and grows linearly with the hold time (`make droop-sweep HOLD_CAPACITOR=9`, extracted pixel, table in [droop_sweep.md](droop_sweep.md)).
+Neither bound sets the 1 pF. What does is the charge that the pixel's own devices move onto the hold node at each edge: the sample switch's injection, the plate step through the follower's gate and the reselect lift all scale with the ratio of device capacitance to the hold capacitor. The droop bench measures 0.010 to 0.019 mV over 1 ms at 70 C across the five corners (CI, extracted pixel), against 0.13 to 1.84 mV before the trickle. Most of that figure is a numerical floor that the kit's MIM model leaves on a hold node above 1 V (design note "Droop figures below 5 uV were numerical"). With that floor taken out (the bench's hold_rs at 10 Ohm), the droop is 2.1 uV boosted and 4.2 uV unboosted at ff_hot and 70 C and grows linearly with the hold time (`make droop-sweep HOLD_CAPACITOR=9`, extracted pixel, table in [droop_sweep.md](droop_sweep.md)).
 
 ![droop against temperature](droop_temperature.png)
 ![droop against hold time](droop_hold_time.png)
@@ -142,7 +142,7 @@ The hold node's current by path, in fA into the node, at ff_hot and 70 C (leak_p
 
 Without the boost the bright level's channel sets the droop. The boost cuts its subthreshold current by five orders (18 fA to 40 zA on the schematic, where the unboosted bright level sits 57 mV lower than on the extracted pixel), and what is left is the hold-side junction of the sample switch, which the boost raises a little because it raises the hold node. The fixed 1 fS of the PSP model is no leakage of the device but is in every figure, and at 0 C it is nearly all of the droop. The boost therefore buys a factor of about 2 on the extracted pixel at ff_hot and 70 C, and little below 50 C, where the junction and the model's floor dominate.
 
-The plot below (droop bench at ff_hot, `make plots`, extracted pixel) shows the hold nodes over the window.
+The plot below (droop bench at ff_hot, `make plots`, extracted pixel, with the kit's MIM model as in CI) shows the hold nodes over the window. The spike at 41 us is the bench's reference pixel resetting on the shared vrst line; the bench reads only the ends of the window.
 
 ![droop against time](droop_time.png)
 
@@ -155,11 +155,11 @@ Each figure is split among the blocks that make it. The block figures come from 
 | block | source | tt | ff_hot (70 C) | unit |
 |---|---|---|---|---|
 | photodiode and reset switch | two hard resets, 2 kT/C on 28 fF | 542 | 580 | uV rms |
-| pixel | NMOS follower and sample switch, two samples on the hold capacitor | 163 | 181 | uV rms |
+| pixel | NMOS follower and sample switch, two samples on the hold capacitor | 133 | 149 | uV rms |
 | pixel and column | PMOS follower and column source, sampled on Cin | 91 | 102 | uV rms |
 | charge amplifier | OTA and reset, at the output | 133 | 149 | uV rms |
-| total, model | | 589 | 634 | uV rms |
-| total, noise bench (every corner at 70 C) | | 637 | 641 | uV rms |
+| total, model | | 581 | 625 | uV rms |
+| total, noise bench (every corner at 70 C) | | 629 | 633 | uV rms |
 
 The model's columns are at the corner's own temperature, the noise bench's at 70 C at every corner, which is why the tt column differs. The reset term dominates, and with hard reset it alone is 0.58 mV at 70 C, so the 0.6 mV stretch goal is out of reach. An earlier noise bench took its column and amplifier terms at a collapsed operating point and read 0.73 to 0.76 mV (doc/notes/noise-bench-operating-point.md).
 
@@ -170,7 +170,7 @@ The model's columns are at the corner's own temperature, the noise bench's at 70
 | pixel, sample switch junction on the hold side | leakage of the boosted hold node | 1.9 uV at ff_hot | leak_paths deck, extracted |
 | pixel, sample switch channel | subthreshold and the PSP model's fixed 1 fS | 0.2 to 0.8 uV at ff_hot | leak_paths deck, extracted |
 | pixel, PMOS follower | source drift while deselected, through its gate | none: the trickle holds the source | droop bench |
-| total, measured | | 0.010 to 0.019 mV at 70 C over the corners, a few uV of it numerical | droop bench, extracted |
+| total, measured | | 0.010 to 0.019 mV at 70 C over the corners in CI, mostly the bench's numerical floor; 2.1 uV at ff_hot with the floor taken out | droop bench, extracted |
 
 ### Offset after trim at gain 1
 
@@ -178,7 +178,7 @@ The model's columns are at the corner's own temperature, the noise bench's at 70
 |---|---|---|---|
 | trim DAC and logic | the search ends 0 to 1 LSB above the comparator threshold | 0 to 1.19 mV | model, logic bench |
 | comparator | offset, 3 sigma | 2.1 mV (tt), 2.7 mV (ff_hot) | comparator bench |
-| total, measured | | 1.60 mV at most over 41 runs | channel bench |
+| total, measured | | 1.23 mV at most over 41 runs | channel bench |
 
 The trim search keeps a bit while out stays above vmid, so it ends on the highest code that still leaves out above the threshold. The residual is therefore one-sided, 0 to 1 LSB, not the half LSB either way of the offset budget in HALIM architecture, section Budgets. The sum of the worst terms, 3.9 mV at ff_hot, stays within 5 mV. A row read 1 ms after the sample reads within 0.021 mV (ss_cold) and 0.062 mV (ff_hot) of the frame's first row, dark and lit (hold bench with no shunt, `make records`, pixel and amplifier extracted), so every row of a frame keeps the trimmed offset.
 
@@ -186,10 +186,10 @@ The trim search keeps a bit while out stays above vmid, so it ends on the highes
 
 | block | source | tt | unit |
 |---|---|---|---|
-| pixel | NMOS and PMOS followers, sample and reselection, pd to column | 0.975 | V/V |
+| pixel | NMOS and PMOS followers, sample and reselection, pd to column | 0.974 | V/V |
 | charge amplifier | Cin/Cf with finite open-loop gain and summing-node capacitance | 0.996 | V/V |
-| chain, model | | 0.971 | V/V |
-| readout gain, channel bench | | 0.964 | V/V |
+| chain, model | | 0.970 | V/V |
+| readout gain, channel bench | | 0.965 | V/V |
 
 ## Logic
 
@@ -206,10 +206,12 @@ The routed block has no detailed-route violations. The self-checking testbench (
 
 | run | command | what it gave |
 |---|---|---|
-| CI | `.ci/run` on clean clones of commits 81ae72a and 2488f92, which gave the same figures | every transistor row above, extracted pixel and amplifier |
-| model records | `make model-records` on commit 81ae72a | the model rows, model_corners.md and the two curves |
-| records | `make records` on commit 81ae72a | comparator sigma at ss_cold and ff_hot, the 1 ms hold |
-| plots | `make plots` on commit 8fee7bd, whose pixel, amplifier, droop and settle benches are those of 81ae72a | droop_time.png and settle_step.png |
+| CI | `.ci/run` on a clean clone of commit 5479f00 | every transistor row above, extracted pixel and amplifier |
+| model records | `make model-records` on commit 5479f00 | the model rows, model_corners.md and the two curves |
+| records | `make records` on commit 5479f00 | comparator sigma at ss_cold and ff_hot, the 1 ms hold, the leakage paths on the pixel schematic |
+| droop sweep | `make droop-sweep HOLD_CAPACITOR=9` on commit 5479f00 | droop_sweep.md and its two plots, extracted pixel |
+| leakage paths, extracted | `signoff sim bench/records.toml leak_paths --corner ff_hot --at devices=0 --at hold_capacitor=9 --at hold_dark=1.1124 --at hold_bright=0.18456 --at boost=0.3961` on commit 5479f00 | the extracted rows of the leakage table |
+| plots | `make plots` on commit 5479f00 | droop_time.png and settle_step.png |
 
 ![settling step](settle_step.png)
 
