@@ -17,7 +17,7 @@ XMsample follow sh hold vss sg13_hv_nmos w=0.5u l=0.5u      ; small channel char
 XChold hold plate cap_cmim w=26u l=26u                       ; 1.01 pF at cap typ, 0.91 pF at bcs
 
 * PMOS FOLLOWER AND ROW SELECT
-XMpfollow vss hold pfollow pfollow sg13_hv_pmos w=30u l=0.5u ng=6 ; W/L of 60 for the column settling; its 15 um2 of gate couples the float drift of pfollow into the hold
+XMpfollow vss hold pfollow pfollow sg13_hv_pmos w=30u l=0.5u ng=6 ; W/L of 60 for the column settling; 15 um2 of gate, which sets the reselect lift on the hold
 XMselect col rs_n pfollow col sg13_hv_pmos w=12u l=0.45u ng=3 ; well on col: no body effect, so its drop stays flat over the column swing
 
 * TRICKLE
