@@ -12,7 +12,7 @@ CHANNEL_LIGHT := 7.2e-9 3.6e-9
 HOLD_LIGHT := 3.6e-9
 INL_LIGHT := 0 0.9e-9 1.8e-9 2.7e-9 3.6e-9 4.5e-9 5.4e-9 6.3e-9 7.2e-9
 
-.PHONY: all gds phases rtl venv channel hold-start records droop-sweep model model-records logic-bench logic-reset logic-flow plots test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
+.PHONY: all gds phases rtl venv channel hold-start records search-compare droop-sweep model model-records logic-bench logic-reset logic-flow plots test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
 
 all: rtl
 
@@ -46,9 +46,9 @@ $(addprefix sim-,$(BENCHES)): sim-%: rtl venv
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # MAIN JOB
-channel: rtl venv
+channel: rtl venv gds
 	signoff sim $(CONFIG) channel --corner $(CORNER) --samples 0
-	$(PYTHON) scripts/channel_report.py build/signoff/halim.sim.channel/spec/channel/$(CORNER) doc/channel_out.png
+	$(PYTHON) scripts/channel_report.py build/signoff/halim.sim.channel/spec/channel/$(CORNER) build/channel_out.png
 
 # BEHAVIOURAL MODEL
 # The model runs its own block decks (model/decks) through signoff at one corner,
@@ -76,8 +76,11 @@ logic-flow: venv
 	$(PYTHON) scripts/logic_flow.py
 
 # DATASHEET PLOTS
-plots: venv gds
+# The droop and settling plots, and the channel's output at tt
+plots: rtl venv gds
 	$(PYTHON) scripts/plots.py
+	signoff sim $(CONFIG) channel --corner tt --samples 0 --out build/signoff/plots-channel
+	$(PYTHON) scripts/channel_report.py build/signoff/plots-channel/spec/channel/tt doc/channel_out.png
 
 # RECORDED RUNS
 # The trim search from hold nodes at 0 V and at vdd
@@ -103,6 +106,17 @@ records: rtl venv gds
 	$(RECORDS) hold --corner ss_cold --out build/signoff/records-hold-ss_cold
 	$(RECORDS) hold --corner ff_hot --out build/signoff/records-hold-ff_hot
 	$(RECORDS) leak_paths --corner ff_hot --schematic --out build/signoff/records-leak_paths-ff_hot
+
+# The one-line trim search beside the search on six fresh dark frames, on the
+# same netlists and seeds, three samples at each of three corners
+COMPARE_CORNERS := tt ss_cold ff_hot
+search-compare: rtl venv gds
+	@set -e; for corner in $(COMPARE_CORNERS); do \
+	  signoff sim bench/compare.toml channel channel_frames --corner $$corner --samples 3 \
+	    --out build/signoff/search-compare-$$corner; \
+	done
+	$(PYTHON) scripts/search_compare.py $(COMPARE_CORNERS:%=build/signoff/search-compare-%) \
+	  --table doc/search_compare.md
 
 # The droop bench at three corners over temperature and at ff_hot over hold
 # time, with doc/droop_sweep.md and its two plots. SCHEMATIC=1 simulates the
@@ -136,6 +150,7 @@ clean:
 # GENERATED PHASES
 phases:
 	python3 scripts/phases.py channel --light $(CHANNEL_LIGHT) -o bench/channel_phases.inc
+	python3 scripts/phases.py channel_frames --light $(CHANNEL_LIGHT) -o bench/channel_frames_phases.inc
 	python3 scripts/phases.py inl --light $(INL_LIGHT) -o bench/inl_phases.inc
 	python3 scripts/phases.py hold --light $(HOLD_LIGHT) -o bench/hold_phases.inc
 	python3 scripts/phases.py model -o model/decks/gain4_phases.inc

@@ -177,7 +177,8 @@ def loop_runs(runner):
 
 def trim_runs(runner):
     values = runner.run("trim")
-    return {"trim_charge": {code: single(values, f"trim_charge_{code}") for code in (0, 63)}}
+    cases = ("0_0", "32_32", "63_63", "0_63")
+    return {"trim_charge": {case: single(values, f"trim_charge_{case}") for case in cases}}
 
 
 def gain4_run(runner):

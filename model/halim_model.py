@@ -15,6 +15,15 @@ HOLD_TIME = 1e-3        # longest hold, the last row of a frame
 DROOP_LIMIT = 5e-3
 SETTLE_BAND = 1e-3
 
+# POWER-UP TIMING
+# The bench phases of the trim frames and the search line (scripts/phases.py),
+# with the line padded to the array's line time.
+ARRAY_ROWS = 128
+ARRAY_LINE = 7.5e-6
+DARK_FRAME = 6.1e-6     # reset, 3 us exposure, 1.5 us sample and boost
+SEARCH_FRAME = 3.6e-6   # the same with a 0.5 us exposure
+SEARCH_EXTRA = 1.8e-6   # six decisions 0.4 us apart from 0.6 us, against one strobe at 0.8 us
+
 
 def gain_error_pct(model, transistors):
     if transistors == 0:
@@ -241,7 +250,24 @@ class Channel:
     def trim_lsb(self):
         """Output step of one trim code at gain 1, where the search runs."""
         charge = self.p["trim_charge"]
-        return abs(charge[63] - charge[0]) / 63 / self.amplifier.cf[1]
+        return abs(charge["63_63"] - charge["0_0"]) / 63 / self.amplifier.cf[1]
+
+    def trim_zero_code(self):
+        """Code whose release charge is zero; the centring capacitor puts it at 32."""
+        charge = self.p["trim_charge"]
+        per_code = (charge["63_63"] - charge["0_0"]) / 63
+        return -charge["0_0"] / per_code
+
+    def trim_inline_ratio(self):
+        """Code 0 to 63 changed after the release, against the same change at it."""
+        charge = self.p["trim_charge"]
+        return (charge["0_63"] - charge["0_0"]) / (charge["63_63"] - charge["0_0"])
+
+    @staticmethod
+    def power_up_time(rows=ARRAY_ROWS, line=ARRAY_LINE):
+        """From a settled bias to a trimmed channel: a dark frame, every row read
+        once and discarded, and one fresh dark frame whose first line searches."""
+        return DARK_FRAME + rows * line + SEARCH_FRAME + line + SEARCH_EXTRA
 
     # FIGURES
     def figures(self):
@@ -268,6 +294,9 @@ class Channel:
             "slew_v_per_us": slew_rate(self.p["step_time"], self.p["step_out"]) * 1e-6,
             "settle_ns": self.settle_time() * 1e9,
             "trim_lsb_mv": self.trim_lsb() * 1e3,
+            "trim_zero_code": self.trim_zero_code(),
+            "trim_inline_ratio": self.trim_inline_ratio(),
+            "power_up_us": self.power_up_time() * 1e6,
         }
         for gain in GAINS:
             figures[f"input_capacitance_{gain}_ff"] = self.amplifier.cin[gain] * 1e15

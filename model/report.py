@@ -26,6 +26,8 @@ ROWS = [
     ("OTA open-loop gain at vmid", "dB", lambda c: 20 * np.log10(c.amplifier.open_loop())),
     ("settling of a 1 V step at gain 4 to 1 mV", "ns", lambda c: c.settle_time() * 1e9),
     ("trim step at gain 1", "mV", lambda c: c.trim_lsb() * 1e3),
+    ("trim code of zero charge", "", lambda c: c.trim_zero_code()),
+    ("trim code 0 to 63 in line, against the release", "", lambda c: c.trim_inline_ratio()),
     ("least hold capacitor from kT/C, 10 bits, 1 V", "fF", lambda c: c.hold_capacitor_for_ktc() * 1e15),
     ("least hold capacitor from kT/C at the hold span", "fF",
      lambda c: c.hold_capacitor_for_ktc(span=c.hold_span()) * 1e15),

@@ -149,13 +149,110 @@ def noise_figures(samples):
     return figures
 
 
-FIGURES = {"channel": channel_figures, "inl": inl_figures, "noise": noise_figures}
+# TRIM STEP
+
+TRIM_STEPS = ((32, 16), (32, 48), (0, 1), (0, 32))
+
+
+def trimstep_figures(samples, steps=TRIM_STEPS):
+    """In-line code changes as ratios of the same change at the release.
+
+    out_A_B is out in uV from 1.8 V after a release at code A and a change to B
+    1 us later; out_A_A is a release at A with no change. Both are read at the
+    same time."""
+    figures = {}
+    worst = None
+    for start, end in steps:
+        (held, moved, target) = need(samples, f"out_{start}_{start}",
+                                     f"out_{start}_{end}", f"out_{end}_{end}")
+        at_release = target - held
+        if abs(at_release) < 200:
+            raise MeasureError(f"code {start} to {end} hardly moves out at the release")
+        ratio = (moved - held) / at_release
+        figures[f"ratio_{start}_{end}"] = ratio
+        if worst is None or abs(ratio - 1) > abs(worst - 1):
+            worst = ratio
+    figures["ratio_error_pct"] = abs(worst - 1) * 100
+
+    # history: the in-line runs read like the release runs until the change
+    history = 0.0
+    for start, end in steps:
+        before, reference = need(samples, f"before_{start}_{end}", f"before_{start}_{start}")
+        history = max(history, abs(before - reference))
+    figures["history_uv"] = history
+
+    low, middle, high, top, bottom = need(samples, "out_16_16", "out_32_32", "out_48_48",
+                                          "out_0_0", "out_63_63")
+    lsb = (low - high) / 32
+    if lsb <= 0:
+        raise MeasureError("a higher code does not lower out")
+    figures["lsb_mv"] = lsb * 1e-3
+    figures["span_up_mv"] = (top - middle) * 1e-3
+    figures["span_down_mv"] = (middle - bottom) * 1e-3
+    return figures
+
+
+# SEARCH SETTLING
+
+def fit_slope(xs, ys):
+    """Least-squares slope of ys against xs."""
+    count = len(xs)
+    mean_x = sum(xs) / count
+    mean_y = sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise MeasureError("the fit has a single abscissa")
+    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+
+
+def searchsettle_figures(samples):
+    """Preamp settling at each strobe of a trim search, referred to its input.
+
+    Run R of the deck holds code_R_K from decision K to the next. strobe_R_K is
+    the preamp's differential output at the strobe, final_R_K the same at the
+    end of the hold, and out_R_K is out - vmid there, all in uV."""
+    runs, decisions = need(samples, "runs", "decisions")
+    if runs != int(runs) or decisions != int(decisions) or runs < 1 or decisions < 2:
+        raise MeasureError(f"{runs:g} runs of {decisions:g} decisions")
+    points = []
+    for run in range(1, int(runs) + 1):
+        for decision in range(1, int(decisions) + 1):
+            tag = f"{run}_{decision}"
+            points.append((tag, *need(samples, f"code_{tag}", f"strobe_{tag}",
+                                      f"final_{tag}", f"out_{tag}")))
+    codes = [code for _, code, _, _, _ in points]
+    if any(code != int(code) or not 0 <= code <= 63 for code in codes):
+        raise MeasureError("a code is not a 6-bit integer")
+
+    outs = [out for _, _, _, _, out in points]
+    lsb = -fit_slope(codes, outs)
+    if lsb <= 0:
+        raise MeasureError("a higher code does not lower out")
+    gain = fit_slope(outs, [final for _, _, _, final, _ in points])
+    if not math.isfinite(gain) or gain < 2:
+        raise MeasureError(f"preamp gain {gain:.3g} is not credible")
+
+    figures = {}
+    worst = 0.0
+    for tag, _, strobe, final, _ in points:
+        error = (strobe - final) / gain
+        figures[f"error_{tag}_mv"] = error * 1e-3
+        worst = max(worst, abs(error))
+    figures["error_mv"] = worst * 1e-3
+    figures["lsb_mv"] = lsb * 1e-3
+    figures["error_lsb"] = worst / lsb
+    figures["gain"] = gain
+    return figures
+
+
+FIGURES = {"channel": channel_figures, "inl": inl_figures, "noise": noise_figures,
+           "trimstep": trimstep_figures, "searchsettle": searchsettle_figures}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) not in (1, 2) or argv[0] not in FIGURES:
-        print("usage: halim_measure.py {channel|inl|noise} [RUN_LOG]", file=sys.stderr)
+        print("usage: halim_measure.py {" + "|".join(FIGURES) + "} [RUN_LOG]", file=sys.stderr)
         return 2
     path = argv[1] if len(argv) == 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:

@@ -41,6 +41,17 @@ LINE_ROW_OFF = LINE_AMP_RESET + 0.05
 LINE = LINE_STROBE_HIGH + 0.2
 LINE_CLOCK_LOW = LINE_PHI_COL_HIGH - 0.5   # clk rises at the end of a trim line
 
+# SEARCH LINE
+# The six decisions of the trim search share one line. Each strobe is short and
+# the clock rises right after the latch has set, so the preamp's outputs, whose
+# time constant is about 136 ns while the strobe is high, settle on the new code
+# for most of a decision.
+SEARCH_FIRST = 0.6     # first strobe after phi_col rises
+DECISION = 0.4         # strobe to strobe
+STROBE_SHORT = 0.05
+CLOCK_AFTER_STROBE = 0.06
+CLOCK_HIGH = 0.2
+
 
 class Phase:
     """A piecewise-linear waveform built from level changes."""
@@ -130,8 +141,9 @@ class Timeline:
         self.mark(f"{label}_sample_end", sample + SAMPLE_LENGTH)
         return start + FRAME_LENGTH - EXPOSURE + exposure
 
-    def line(self, label, start, row, clocked=False):
-        """One double-sampled read of a row, rewriting its reset level."""
+    def line(self, label, start, row, clocked=False, decisions=0):
+        """One double-sampled read of a row, rewriting its reset level. A line
+        with decisions strobes and clocks that many times while out holds."""
         select = self[f"rs{row}_n"]
         select.set(start, 0)
         self["phi_col"].set(start + LINE_PHI_COL_HIGH_SIGNAL, "{vdd}")
@@ -146,11 +158,25 @@ class Timeline:
         self[f"rst{row}"].set(start + LINE_RST_HIGH, "{vdd}")
         select.set(start + LINE_RESELECT, 0)
         self["phi_col"].set(start + LINE_PHI_COL_HIGH, "{vdd}")
-        self["strobe"].set(start + LINE_STROBE_HIGH, "{vdd}")
-        self["strobe"].set(start + LINE_STROBE_LOW, 0)
-        self["phi_rst"].set(start + LINE_AMP_RESET, "{vdd}")
-        self["phi_col"].set(start + LINE_AMP_RESET, 0)
-        select.set(start + LINE_ROW_OFF, "{vdd}")
+        if decisions:
+            self["clk"].set(start + LINE_CLOCK_LOW, 0)
+            strobe = start + LINE_PHI_COL_HIGH + SEARCH_FIRST
+            for decision in range(1, decisions + 1):
+                self["strobe"].set(strobe, "{vdd}")
+                self["strobe"].set(strobe + STROBE_SHORT, 0)
+                self["clk"].set(strobe + CLOCK_AFTER_STROBE, "{vddl}")
+                self["clk"].set(strobe + CLOCK_AFTER_STROBE + CLOCK_HIGH, 0)
+                self.mark(f"{label}_decision{decision}", strobe - 0.01)
+                strobe += DECISION
+            # the line closes as a plain line closes after its strobe
+            extra = strobe - DECISION - (start + LINE_STROBE_HIGH)
+        else:
+            self["strobe"].set(start + LINE_STROBE_HIGH, "{vdd}")
+            self["strobe"].set(start + LINE_STROBE_LOW, 0)
+            extra = 0.0
+        self["phi_rst"].set(start + extra + LINE_AMP_RESET, "{vdd}")
+        self["phi_col"].set(start + extra + LINE_AMP_RESET, 0)
+        select.set(start + extra + LINE_ROW_OFF, "{vdd}")
         if clocked:
             self["clk"].set(start + LINE_CLOCK_LOW, 0)
             self["clk"].set(start + LINE, "{vddl}")
@@ -159,9 +185,9 @@ class Timeline:
         self.mark(f"{label}_rewrite_end", start + LINE_SH_LOW)
         self.mark(f"{label}_reselect", start + LINE_RESELECT - 0.01)
         self.mark(f"{label}_reset", start + LINE_PHI_COL_HIGH - 0.05)
-        self.mark(f"{label}_output", start + LINE_STROBE_HIGH - 0.05)
-        self.mark(f"{label}_end", start + LINE)
-        return start + LINE
+        self.mark(f"{label}_output", start + extra + LINE_STROBE_HIGH - 0.05)
+        self.mark(f"{label}_end", start + extra + LINE)
+        return start + extra + LINE
 
     def spice(self, header):
         lines = [f"* {header}"]
@@ -174,29 +200,46 @@ class Timeline:
 
 # SCENARIOS
 
-def channel(light):
-    """Power-up frame, the trim search on fresh dark frames, a fresh dark frame for
-    the offset and a lit two-pixel frame."""
-    timeline = Timeline(rows=2)
+def power_up(timeline):
+    """Logic reset, a dark frame, and every row read once and discarded. Only the
+    first of these lines clocks the trim logic, which takes no decision on it."""
     timeline["rst_n"].set(0.1, 0)
     timeline["rst_n"].set(0.6, "{vddl}")
     time = timeline.frame("dark", 1.0, [0, 0])
-    # Every row is read once and discarded; only the first of these lines
-    # clocks the trim logic, which takes no decision on it.
     time = timeline.line("discard", time, 0, clocked=True)
-    time = timeline.line("discard1", time, 1)
-    # Each decision reads the first line of a fresh dark frame, as the offset
-    # row does, so the search sees what a frame's first read sees. The first
-    # of them, at the starting code, gives the untrimmed offset.
-    for decision in range(1, 7):
-        time = timeline.frame(f"dark{decision}", time, [0, 0], exposure=TRIM_EXPOSURE)
-        time = timeline.line(f"trim{decision}", time, 0, clocked=True)
+    return timeline.line("discard1", time, 1)
+
+
+def readout(timeline, time, light):
+    """A fresh dark frame for the offset and a lit two-pixel frame."""
     time = timeline.frame("fresh", time, [0, 0])
     time = timeline.line("offset", time, 0)
     time = timeline.frame("lit", time, light)
     time = timeline.line("read0", time, 0)
-    time = timeline.line("read1", time, 1)
-    return timeline, time
+    return timeline.line("read1", time, 1)
+
+
+def channel(light):
+    """Power-up, the trim search in the first line of one fresh dark frame, and
+    the readout. That line sees what a frame's first read sees, and its first
+    decision, at the starting code, gives the untrimmed offset."""
+    timeline = Timeline(rows=2)
+    time = power_up(timeline)
+    time = timeline.frame("search", time, [0, 0], exposure=TRIM_EXPOSURE)
+    time = timeline.line("search", time, 0, decisions=6)
+    return timeline, readout(timeline, time, light)
+
+
+def channel_frames(light):
+    """The same channel with each decision on the first line of its own fresh
+    dark frame, for comparison with the one-line search."""
+    timeline = Timeline(rows=2)
+    time = power_up(timeline)
+    for decision in range(1, 7):
+        time = timeline.frame(f"dark{decision}", time, [0, 0], exposure=TRIM_EXPOSURE)
+        time = timeline.line(f"trim{decision}", time, 0, clocked=True)
+        timeline.mark(f"search_decision{decision}", dict(timeline.marks)[f"trim{decision}_output"])
+    return timeline, readout(timeline, time, light)
 
 
 def inl(light):
@@ -246,14 +289,15 @@ def model(light):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("scenario", choices=("channel", "inl", "hold", "model"))
+    parser.add_argument("scenario", choices=("channel", "channel_frames", "inl", "hold", "model"))
     parser.add_argument("--light", type=float, nargs="+", default=[],
                         help="photocurrent of each row in A")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     if not args.light and args.scenario != "model":
         parser.error(f"{args.scenario} needs --light")
-    scenario = {"channel": channel, "inl": inl, "hold": hold, "model": model}[args.scenario]
+    scenario = {"channel": channel, "channel_frames": channel_frames, "inl": inl, "hold": hold,
+                "model": model}[args.scenario]
     timeline, stop = scenario(args.light)
     header = (f"Generated by scripts/phases.py {args.scenario} --light "
               + " ".join(f"{current:g}" for current in args.light)

@@ -209,3 +209,166 @@ def test_noise_refuses_missing_phase():
     del samples["column_rms"]
     with pytest.raises(measure.MeasureError):
         measure.noise_figures(samples)
+
+
+# SEARCH SETTLING
+
+def search_samples(deviations):
+    """Two runs of three codes; out is 1.2 mV per code and the preamp gain 10."""
+    samples = {"runs": 2, "decisions": 3}
+    codes = ((32, 48, 40), (32, 16, 24))
+    for run, (run_codes, run_deviations) in enumerate(zip(codes, deviations), 1):
+        for decision, (code, deviation) in enumerate(zip(run_codes, run_deviations), 1):
+            out = 500 + 1200 * (32 - code)
+            final = 10 * out - 3000
+            samples[f"code_{run}_{decision}"] = code
+            samples[f"strobe_{run}_{decision}"] = final + deviation
+            samples[f"final_{run}_{decision}"] = final
+            samples[f"out_{run}_{decision}"] = out
+    return samples
+
+
+def test_searchsettle_known_answer():
+    figures = measure.searchsettle_figures(measure.parse_raw(read_case("searchsettle_run.log")))
+    assert figures["gain"] == pytest.approx(10.0)
+    assert figures["lsb_mv"] == pytest.approx(1.2)
+    assert figures["error_1_1_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["error_1_2_mv"] == pytest.approx(0.15)
+    assert figures["error_1_3_mv"] == pytest.approx(-0.06)
+    assert figures["error_2_2_mv"] == pytest.approx(-0.24)
+    assert figures["error_2_3_mv"] == pytest.approx(0.09)
+    assert figures["error_mv"] == pytest.approx(0.24)
+    assert figures["error_lsb"] == pytest.approx(0.2)
+
+
+def test_searchsettle_case_matches_its_builder():
+    from_log = measure.parse_raw(read_case("searchsettle_run.log"))
+    assert from_log == search_samples(((0, 1500, -600), (0, -2400, 900)))
+
+
+@pytest.mark.parametrize("deviations", [
+    ((0, 1500, -600), (0, -2400, 900)),
+    ((0, -2400, 900), (0, 1500, -600)),
+    ((0, 2400, -600), (0, -1500, 900)),
+    ((0, -600, 1500), (0, 900, 2400)),
+])
+def test_searchsettle_worst_strobe_either_order(deviations):
+    figures = measure.searchsettle_figures(search_samples(deviations))
+    assert figures["error_mv"] == pytest.approx(0.24)
+    assert figures["error_lsb"] == pytest.approx(0.2)
+
+
+def test_searchsettle_error_follows_the_strobe_sign():
+    figures = measure.searchsettle_figures(search_samples(((0, -1500, 600), (0, 2400, -900))))
+    assert figures["error_1_2_mv"] == pytest.approx(-0.15)
+    assert figures["error_2_2_mv"] == pytest.approx(0.24)
+
+
+@pytest.mark.parametrize("change", [
+    lambda samples: samples.pop("final_2_3"),
+    lambda samples: samples.pop("out_1_2"),
+    lambda samples: samples.pop("runs"),
+    lambda samples: samples.update(runs=3),
+    lambda samples: samples.update(decisions=1),
+    lambda samples: samples.update(code_1_2=48.5),
+    lambda samples: samples.update(code_1_2=64),
+])
+def test_searchsettle_refuses_incomplete_runs(change):
+    samples = measure.parse_raw(read_case("searchsettle_run.log"))
+    change(samples)
+    with pytest.raises(measure.MeasureError):
+        measure.searchsettle_figures(samples)
+
+
+def test_searchsettle_refuses_low_or_inverted_gain():
+    for scale in (0.15, -1.0):
+        samples = search_samples(((0, 0, 0), (0, 0, 0)))
+        for name in list(samples):
+            if name.startswith(("final_", "strobe_")):
+                samples[name] *= scale
+        with pytest.raises(measure.MeasureError):
+            measure.searchsettle_figures(samples)
+
+
+def test_searchsettle_refuses_a_dac_that_raises_out():
+    samples = search_samples(((0, 0, 0), (0, 0, 0)))
+    for name in list(samples):
+        if name.startswith(("out_", "final_", "strobe_")):
+            samples[name] *= -1
+    with pytest.raises(measure.MeasureError):
+        measure.searchsettle_figures(samples)
+
+
+def test_searchsettle_main_prints_figures(capsys):
+    assert measure.main(["searchsettle", os.path.join(CASES, "searchsettle_run.log")]) == 0
+    printed = capsys.readouterr().out
+    assert "error_lsb = 0.2\n" in printed
+    assert "gain = 10\n" in printed
+
+
+# TRIM STEP
+
+def test_trimstep_known_answer():
+    figures = measure.trimstep_figures(measure.parse_raw(read_case("trimstep_run.log")))
+    assert figures["ratio_32_16"] == pytest.approx(0.98)
+    assert figures["ratio_32_48"] == pytest.approx(0.99)
+    assert figures["ratio_0_1"] == pytest.approx(0.99)
+    assert figures["ratio_0_32"] == pytest.approx(1.0)
+    assert figures["ratio_error_pct"] == pytest.approx(2.0)
+    assert figures["history_uv"] == pytest.approx(0.0)
+    assert figures["lsb_mv"] == pytest.approx(1.2)
+    assert figures["span_up_mv"] == pytest.approx(38.4)
+    assert figures["span_down_mv"] == pytest.approx(37.2)
+
+
+@pytest.mark.parametrize("small, large, worst", [
+    (18016, -19808, 2.0),      # 0.98 then 0.99
+    (18208, -19616, 2.0),      # 0.99 then 0.98
+    (18016, -20576, 3.0),      # 0.98 then 1.03
+    (18976, -19808, 3.0),      # 1.03 then 0.99
+])
+def test_trimstep_worst_ratio_either_side_and_order(small, large, worst):
+    samples = measure.parse_raw(read_case("trimstep_run.log"))
+    samples["out_32_16"] = small
+    samples["out_32_48"] = large
+    assert measure.trimstep_figures(samples)["ratio_error_pct"] == pytest.approx(worst)
+
+
+def test_trimstep_history_reads_the_largest_departure():
+    samples = measure.parse_raw(read_case("trimstep_run.log"))
+    samples["before_0_32"] = 37450
+    samples["before_32_48"] = 990 - 2000
+    assert measure.trimstep_figures(samples)["history_uv"] == pytest.approx(50)
+
+
+@pytest.mark.parametrize("change", [
+    lambda samples: samples.pop("out_0_32"),
+    lambda samples: samples.pop("before_32_16"),
+    lambda samples: samples.pop("out_63_63"),
+    lambda samples: samples.update(out_1_1=37550),             # no step at the release
+    lambda samples: samples.update(out_16_16=-19000, out_48_48=18000),   # codes raise out
+])
+def test_trimstep_refuses_incomplete_or_inverted_runs(change):
+    samples = measure.parse_raw(read_case("trimstep_run.log"))
+    change(samples)
+    with pytest.raises(measure.MeasureError):
+        measure.trimstep_figures(samples)
+
+
+# FAILED OR GARBLED LOGS
+
+@pytest.mark.parametrize("bench, old, new", [
+    ("searchsettle", "raw strobe_2_2 191600", "raw strobe_2_2 1e+30"),
+    ("searchsettle", "raw strobe_2_2 191600", "raw strobe_2_2"),
+    ("searchsettle", "raw final_1_3 -94000", "raw final_1_3 -94000 uV"),
+    ("searchsettle", "raw out_2_3 10100", "raw out_2_3 1O100"),
+    ("trimstep", "raw out_0_1 36412", "raw out_0_1 1e+30"),
+    ("trimstep", "raw out_0_1 36412", "raw out_0_1"),
+    ("trimstep", "raw out_48_48 -20000", "raw out_48_48 -2OOOO"),
+])
+def test_refuses_failed_or_garbled_log(tmp_path, bench, old, new):
+    text = read_case(f"{bench}_run.log")
+    assert old in text
+    path = tmp_path / "run.log"
+    path.write_text(text.replace(old, new))
+    assert measure.main([bench, str(path)]) == 1

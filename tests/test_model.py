@@ -43,7 +43,7 @@ def parameters(cin=2e-12, cf=0.5e-12, cs=0.5e-12, open_loop=1e4, pixel_gain=0.9)
         "column_frequency": frequency, "column_response": column_response,
         "closed_frequency": frequency, "closed_response": 4 * closed_response,
         "step_time": time, "step_out": np.clip(time * 50e6, 0, 1.0),
-        "trim_charge": {0: -76e-15, 63: 76e-15},
+        "trim_charge": {"0_0": -76.8e-15, "32_32": 0.0, "63_63": 74.4e-15, "0_63": 72.888e-15},
     }
 
 
@@ -206,4 +206,35 @@ def test_settling_of_a_first_order_step():
 
 def test_trim_step_at_gain_one():
     channel = Channel(parameters(), 27.0)
-    assert channel.trim_lsb() == pytest.approx(152e-15 / 63 / 2e-12)
+    assert channel.trim_lsb() == pytest.approx(2.4e-15 / 2e-12)
+
+
+def test_trim_zero_code_and_in_line_ratio():
+    channel = Channel(parameters(), 27.0)
+    assert channel.trim_zero_code() == pytest.approx(32.0)
+    assert channel.trim_inline_ratio() == pytest.approx(0.99)
+    p = parameters()
+    p["trim_charge"]["0_0"], p["trim_charge"]["63_63"] = -74.4e-15, 76.8e-15
+    p["trim_charge"]["0_63"] = p["trim_charge"]["0_0"] + 1.01 * 151.2e-15
+    channel = Channel(p, 27.0)
+    assert channel.trim_zero_code() == pytest.approx(31.0)
+    assert channel.trim_inline_ratio() == pytest.approx(1.01)
+
+
+def test_power_up_time_counts_every_discarded_row_and_one_search_frame():
+    assert Channel.power_up_time(rows=128, line=7.5e-6) == pytest.approx(
+        (6.1 + 128 * 7.5 + 3.6 + 7.5 + 1.8) * 1e-6)
+    assert Channel.power_up_time(rows=2, line=4.35e-6) == pytest.approx((6.1 + 2 * 4.35 + 3.6 + 4.35 + 1.8) * 1e-6)
+
+
+def test_power_up_timing_follows_the_phase_generator():
+    sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+    import phases
+    assert halim_model.DARK_FRAME == pytest.approx(phases.FRAME_LENGTH * 1e-6)
+    assert halim_model.SEARCH_FRAME == pytest.approx(
+        (phases.FRAME_LENGTH - phases.EXPOSURE + phases.TRIM_EXPOSURE) * 1e-6)
+    timeline, _ = phases.channel([8e-9, 4e-9])
+    marks = dict(timeline.marks)
+    frame_start = marks["dark_exposure_start"] + 0.05 - phases.FRAME_LIGHT_ON
+    bench = (marks["search_end"] - frame_start) * 1e-6
+    assert Channel.power_up_time(rows=2, line=phases.LINE * 1e-6) == pytest.approx(bench)

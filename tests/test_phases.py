@@ -18,8 +18,9 @@ def make_variable(name):
     return match.group(1).split()
 
 
-@pytest.mark.parametrize("scenario, variable", [("channel", "CHANNEL_LIGHT"), ("inl", "INL_LIGHT"),
-                                                ("hold", "HOLD_LIGHT")])
+@pytest.mark.parametrize("scenario, variable", [("channel", "CHANNEL_LIGHT"),
+                                                ("channel_frames", "CHANNEL_LIGHT"),
+                                                ("inl", "INL_LIGHT"), ("hold", "HOLD_LIGHT")])
 def test_committed_phases_match_generator(tmp_path, scenario, variable):
     output = tmp_path / "phases.inc"
     subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "phases.py"), scenario,
@@ -54,7 +55,7 @@ def test_rst_falls_while_sh_is_low_in_frames_and_rewrites():
     timeline, _ = phases.channel([8e-9, 4e-9])
     for row in (0, 1):
         falls = edges(timeline[f"rst{row}"].points, "{vdd}", 0)
-        assert len(falls) == 9 + (9 if row == 0 else 2)  # nine frames and every line of the row
+        assert len(falls) == 4 + (4 if row == 0 else 2)  # four frames and every line of the row
         for fall in falls:
             assert level_at(timeline[f"sh{row}"].points, fall) == 0, f"row {row}: rst falls at {fall} with sh high"
 
@@ -62,7 +63,7 @@ def test_rst_falls_while_sh_is_low_in_frames_and_rewrites():
 def test_row_is_deselected_when_sh_falls():
     timeline, _ = phases.channel([8e-9, 4e-9])
     falls = edges(timeline["sh0"].points, "{vdd}", 0)
-    assert len(falls) == 9 + 9  # one in each frame, one in each line of row 0
+    assert len(falls) == 4 + 4  # one in each frame, one in each line of row 0
     for fall in falls:
         assert level_at(timeline["rs0_n"].points, fall) == "{vdd}"
 
@@ -73,27 +74,69 @@ def test_rewrite_float_age_matches_the_global_sample():
     select = timeline["rs0_n"].points
     downs = edges(plate, "{vplate}", 0)
     ups = edges(plate, 0, "{vplate}")
-    assert len(downs) == len(ups) == 18
+    assert len(downs) == len(ups) == 8
     frame_age = ups[0] - downs[0]
     assert frame_age == pytest.approx((phases.SAMPLE_LENGTH + 0.1) * 1e-6)
     rewrites = [(down, up) for down, up in zip(downs, ups) if level_at(select, down) == 0]
-    assert len(rewrites) == 9
+    assert len(rewrites) == 4
     for down, up in rewrites:
         deselect = max(time for time in edges(select, 0, "{vdd}") if time < up)
         assert up - deselect == pytest.approx(frame_age)
 
 
-def test_every_trim_decision_reads_a_fresh_dark_frame():
+def test_search_line_is_the_first_line_of_a_fresh_dark_frame():
     timeline, _ = phases.channel([8e-9, 4e-9])
     marks = dict(timeline.marks)
+    assert 0 < marks["search_start"] - marks["search_sample_end"] < 1.0
+    assert marks["discard1_end"] <= marks["search_exposure_start"]
+    lines = sorted(marks[name] for name in marks if name.endswith("_start") and name[:-6] + "_signal" in marks)
+    assert lines.index(marks["search_start"]) == 2  # after the two discarded lines
+    assert not any(marks["search_sample_end"] < time < marks["search_start"] for time in lines)
+
+
+def test_search_strobes_and_clocks_alternate_inside_the_amplify_phase():
+    timeline, _ = phases.channel([8e-9, 4e-9])
+    marks = dict(timeline.marks)
+    strobe = timeline["strobe"].points
     clock = timeline["clk"].points
+    start, end = marks["search_start"] * 1e-6, marks["search_end"] * 1e-6
+    strobes = [time for time in edges(strobe, 0, "{vdd}") if start < time < end]
+    strobe_falls = [time for time in edges(strobe, "{vdd}", 0) if start < time < end]
     rises = edges(clock, 0, "{vddl}")
+    falls = edges(clock, "{vddl}", 0)
     assert len(rises) == 7  # the discarded line and six decisions
+    search_rises = [time for time in rises if start < time < end + 1e-6]
+    assert len(strobes) == len(strobe_falls) == len(search_rises) == 6
+    phi_col = timeline["phi_col"].points
+    amplify = max(time for time in edges(phi_col, 0, "{vdd}") if time < strobes[0])
+    assert start < amplify
+    assert not [time for time in edges(phi_col, "{vdd}", 0) if amplify < time < strobes[-1]]
+    for decision in range(6):
+        high, low, rise = strobes[decision], strobe_falls[decision], search_rises[decision]
+        assert high < low < rise, f"decision {decision + 1}: clock before the latch has set"
+        assert rise - high < 0.1e-6
+        assert level_at(timeline["phi_rst"].points, high) == 0
+        assert level_at(timeline["phi_col"].points, high) == "{vdd}"
+        assert marks[f"search_decision{decision + 1}"] * 1e-6 < high
+        if decision:
+            previous = search_rises[decision - 1]
+            fall = min(time for time in falls if time > previous)
+            assert previous < fall < high, f"decision {decision + 1}: strobe before the clock fell"
+            assert high - previous >= 0.3e-6  # the new code settles before the strobe
+    assert search_rises[-1] < end
+
+
+def test_six_frame_search_reads_a_fresh_dark_frame_for_every_decision():
+    timeline, _ = phases.channel_frames([8e-9, 4e-9])
+    marks = dict(timeline.marks)
+    rises = edges(timeline["clk"].points, 0, "{vddl}")
+    assert len(rises) == 7
     for decision in range(1, 7):
         frame_end = marks[f"dark{decision}_sample_end"]
         line_start = marks[f"trim{decision}_start"]
         assert 0 < line_start - frame_end < 1.0
-        assert marks.get(f"dark{decision}_exposure_start") is not None
+        assert marks[f"search_decision{decision}"] == marks[f"trim{decision}_output"]
+        assert line_start < marks[f"search_decision{decision}"] < rises[decision] * 1e6
 
 
 def test_amplifier_is_reset_with_the_column_open_whenever_a_line_starts_or_ends():
@@ -106,7 +149,7 @@ def test_amplifier_is_reset_with_the_column_open_whenever_a_line_starts_or_ends(
             assert level_at(phi_col, change) == 0, f"row {row}: rs_n changes at {change} with phi_col high"
     marks = dict(timeline.marks)
     lines = [name[:-len("_signal")] for name in marks if name.endswith("_signal")]
-    assert len(lines) == 11
+    assert len(lines) == 6
     for label in lines:
         start, end = marks[f"{label}_start"] * 1e-6, marks[f"{label}_end"] * 1e-6
         selects = [points for name, points in ((name, phase.points) for name, phase in timeline.phases.items())
@@ -132,7 +175,7 @@ def test_other_rows_sample_with_every_frame_and_in_no_line():
     rows = timeline["sh_rows"].points
     row0 = timeline["sh0"].points
     rises, falls = edges(rows, 0, "{vdd}"), edges(rows, "{vdd}", 0)
-    assert len(rises) == len(falls) == 9  # the nine frames, none of the eleven lines
+    assert len(rises) == len(falls) == 4  # the four frames, none of the six lines
     marks = dict(timeline.marks)
     samples = sorted((time - phases.SAMPLE_LENGTH) * 1e-6 for name, time in marks.items()
                      if name.endswith("_sample_end"))
@@ -142,7 +185,7 @@ def test_other_rows_sample_with_every_frame_and_in_no_line():
         assert fall - rise == pytest.approx(phases.SAMPLE_LENGTH * 1e-6)
         assert level_at(timeline["rst_rows"].points, rise) == 0
     resets = edges(timeline["rst_rows"].points, "{vdd}", 0)
-    assert len(resets) == 9
+    assert len(resets) == 4
     assert all(level_at(row0, reset) == 0 for reset in resets)
 
 

@@ -24,9 +24,10 @@ module halim_ctrl_tb;
 
     // LOOP MODEL
     // Positive charge on the summing node drives out below vmid, and so does a
-    // set trim bit: its bottom plate rises by vmid when phi_rst falls, and a
-    // clear bit falls by vmid. Every bit therefore swings by its weight either
-    // way, and the DAC's zero lies half an LSB between codes 31 and 32.
+    // set trim bit: its bottom plate rises from vss to vmid, at the release or
+    // whenever the bit is set later, so a code change in line weighs what it
+    // weighs at the release. The centring capacitor puts the DAC's zero on
+    // code 32.
     localparam real CF_PF   = 2.0;     // feedback capacitor at gain 1
     localparam real HALF_NS = 50.0;
 
@@ -36,7 +37,7 @@ module halim_ctrl_tb;
     logic rail_cmp;                    // what the unwritten hold node gives
 
     function automatic real output_mv(input integer code);  // out - vmid
-        output_mv = -(offset_fc + ($itor(code) - 31.5) * lsb_fc) / CF_PF;
+        output_mv = -(offset_fc + ($itor(code) - 32.0) * lsb_fc) / CF_PF;
     endfunction
 
     function automatic logic above_threshold(input integer code);
@@ -58,7 +59,7 @@ module halim_ctrl_tb;
     // Bin of a code, from 0 at its lower edge to 1 at its upper edge. Within
     // it, the code keeps out above the threshold and the next code does not.
     function automatic real bin_offset(input integer code, input real position);
-        bin_offset = -($itor(code) - 30.5 - position) * lsb_fc - comparator_mv * CF_PF;
+        bin_offset = -($itor(code) - 31.0 - position) * lsb_fc - comparator_mv * CF_PF;
     endfunction
 
     function automatic logic [2:0] gain_select(input logic [1:0] code);
@@ -250,7 +251,7 @@ module halim_ctrl_tb;
 
         // RESET DURING THE SEARCH
         // Three decisions, then a reset between clock edges and a whole
-        // search from the start. 10.2 fC gives -5.7 mV at code 100000, close
+        // search from the start. 10.2 fC gives -5.1 mV at code 100000, close
         // to the channel's untrimmed offset at tt, and ends at code 27.
         offset_fc = 10.2;
         lsb_fc = 2.42;

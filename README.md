@@ -27,10 +27,18 @@ A frame resets every photodiode to vrst (vmid, 1.8 V), exposes it, and then samp
 | 1.15 | rs_n high; the row stays deselected for 1.6 us before the plate steps up, as long as the plate is down in the global sample |
 | 2.6, 2.75, 2.85 | sh low, plate to 0.4 V, rst high |
 | 3.05, 3.35 | rs_n low, then phi_col high: out = vmid - G (Vreset - Vsignal) |
-| 4.15 | strobe (trim lines); the output has settled long before |
+| 4.15 | strobe (the offset line and the discarded line); the search line strobes six times instead (below) |
 | 4.27, 4.32 | phi_rst high and phi_col low, then rs_n high; between lines the amplifier stays in reset |
 
-At power-up the trim search reads one line of each row after a dark frame, with no decision, and then takes each of its six decisions on the first line after a fresh dark frame, so that it sees exactly what a frame's first read sees. The search keeps a bit when out stays above vmid, MSB first from code 100000.
+At power-up the trim search reads one line of each row after a dark frame, with no decision, and then takes all six of its decisions in the first line of one fresh dark frame, so that it sees exactly what a frame's first read sees. That search line is a normal line until phi_col rises. The comparator then strobes 0.6 us later on code 100000, and again every 0.4 us. Each strobe is 50 ns long and the clock rises 10 ns after it falls, so halim_ctrl keeps or clears the bit under test and sets the next one, and the preamp settles on the new code for the rest of the 0.4 us. The search keeps a bit when out stays above vmid, MSB first, and the line ends 0.2 us after the sixth strobe. In the benches' 4.35 us line the search line is 6.15 us long.
+
+| time in search line (us) | event |
+|---|---|
+| 0 to 3.35 | as in any line, up to phi_col high |
+| 3.95, 4.35, 4.75, 5.15, 5.55, 5.95 | strobe high for 50 ns; clk rises 60 ns after each strobe and falls 200 ns later |
+| 6.07, 6.12 | phi_rst high and phi_col low, then rs_n high |
+
+The trim DAC is unipolar. Every bottom plate sits at vss while phi_rst is high and moves to vmid when phi_rst falls if its bit is set, and a bit that changes later moves its plate between the same two levels, so a code change inside the line weighs exactly what it weighs at the release. A centring capacitor of 32 units steps from vmid to vss at the release, which puts code 100000 on zero offset. The DAC's series capacitor is 140 units, so the DAC puts 147 fF on sum (47 fF before).
 
 The pixel's NMOS follower sits in an isolated p-well tied to its source, so its gain has no body effect. A 50 nA bleed device on vbl keeps it conducting while sh is low, and the 2 uA load on vbl conducts only while sh is high.
 
@@ -84,7 +92,7 @@ Only a last line of SIGNOFF PASS from `signoff run` signs the design off. Every 
 | halim_pixel | spice/halim_pixel.spice, layout/halim_pixel.py | hard reset from vrst, NMOS follower in an isolated p-well with a 50 nA bleed and a 2 uA load on vbl that conducts only while sh is high, NMOS sample switch, 1 pF cap_cmim hold with its far plate on plate, 30/0.5 um PMOS follower in its own well, PMOS row select, 0.1 uA trickle on vbt into the follower's source |
 | halim_column | spice/halim_column.spice | 5.1 mm column wire and the other 126 rows: their row selects, followers and trickles as four taps, and their pixel front ends (reset, NMOS follower, bleed, load switch and load) as one lumped copy on vbl, driven from a bench photodiode node |
 | halim_cdsamp | spice/halim_cdsamp.spice, layout/halim_cdsamp.py | 60 uA column source, column switch, Cin, switched Cf for gains 1, 2, 4 and 8, reset switch, folded-cascode OTA, 2.4 pF MIM decoupling on each bias line |
-| halim_trimdac | spice/halim_trimdac.spice | 6-bit binary-weighted cap_cmim DAC behind a series capacitor, half-LSB shift |
+| halim_trimdac | spice/halim_trimdac.spice | 6-bit binary-weighted cap_cmim DAC behind a 140-unit series capacitor, unipolar bottom plates (vss in reset, vmid once released if the bit is set), 32-unit centring capacitor stepping the other way |
 | halim_comparator | spice/halim_comparator.spice | preamplifier with rhigh loads and an output clamp, StrongARM latch and SR latch |
 | halim_lsdn, halim_lsup | spice/halim_lsdn.spice, spice/halim_lsup.spice | level shifters from 3.3 V to 1.2 V and back |
 | halim_bias | spice/halim_bias.spice | beta multiplier with start-up, six bias lines including vbl for the pixel loads and vbt for the pixel trickles |
