@@ -8,6 +8,9 @@ Comparator preamp settling at each strobe of a one-line trim search, gain 1
 .include ../spice/halim_comparator.spice
 .include ../spice/halim_trimdac.spice
 
+* The trim DAC's series node must not drift between reads.
+.option rshunt=1e13
+
 * Errors of a small fraction of an LSB are read at the preamp's outputs.
 .option reltol=1e-5 vntol=1e-8
 

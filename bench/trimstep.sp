@@ -8,6 +8,9 @@ Trim DAC code change after the release against the same change at the release, g
 .include ../spice/halim_comparator.spice
 .include ../spice/halim_trimdac.spice
 
+* The trim DAC's series node must not drift between reads.
+.option rshunt=1e13
+
 * Steps of a single LSB are read to a few uV.
 .option reltol=1e-6 vntol=1e-8
 

@@ -8,6 +8,10 @@
 .include photodiode.spice
 .include latch_shunt.spice
 
+* The search reads the trim DAC up to 2 us later after its release than the
+* offset line does, so its series node must not drift between them.
+.option rshunt=1e13
+
 * Trapezoidal integration runs this deck about a fifth faster than gear. At tt
 * every level the deck prints agreed with gear within 0.2 mV.
 .option method=trap

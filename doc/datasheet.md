@@ -18,7 +18,7 @@ These are engineering notes. Every figure names the run that made it and says wh
 | plate0, plate1 | input | 0 V / 0.4 V | far plate of the hold capacitor: 0 V while sampling, 0.4 V while holding |
 | rs0_n, rs1_n | input, 0/vdd | | row select, active low |
 | phi_rst, phi_col | input, 0/vdd | | amplifier reset and column switch |
-| strobe | input, 0/vdd | | comparator strobe, high 0.1 us in each trim line |
+| strobe | input, 0/vdd | | comparator strobe, high 50 ns at each of the six decisions of the search line |
 | cmp | output, 0/vddl | | comparator decision, high when out is above vmid |
 | trim0 to trim5 | input, 0/vddl | | trim DAC code from halim_ctrl |
 | gsel0 to gsel2 | input, 0/vddl | | gain select from halim_ctrl: 111, 011, 001, 000 for gains 1, 2, 4, 8 |
@@ -30,7 +30,7 @@ halim_ctrl, the logic beside the channel, has the pins below.
 
 | pin | direction | function |
 |---|---|---|
-| clk | input | one rising edge at the end of each trim line |
+| clk | input | one rising edge at the end of the discarded line, and one 60 ns after each strobe of the search line |
 | rst_n | input | asynchronous reset, active low |
 | cmp | input | comparator decision |
 | gain[1:0] | input | 00, 01, 10, 11 for gains 1, 2, 4, 8 |
@@ -62,10 +62,20 @@ Each row is then read in a line. Benches use a 4.35 us line; a 128-row frame pad
 | 1.15 | rs_n high |
 | 2.6, 2.75, 2.85 | sh low, plate to 0.4 V, rst high |
 | 3.05, 3.35 | rs_n low, then phi_col high: out = vmid - G (reset - signal) |
-| 4.15 to 4.25 | strobe (trim lines) |
+| 4.15 to 4.25 | strobe (the discarded line) |
 | 4.27, 4.32 | phi_rst high and phi_col low, then rs_n high |
 
-At power-up the logic is reset, one dark frame is taken and every row is read once with no decision. Each of the six decisions then reads the first line after a fresh dark frame, MSB first from code 100000, and keeps a bit when out stays above vmid.
+At power-up the logic is reset, one dark frame is taken and every row is read once with no decision. One fresh dark frame with a 0.5 us exposure follows, and its first line carries all six decisions, MSB first from code 100000. Each decision keeps a bit when out stays above vmid.
+
+| time in the search line (us) | event |
+|---|---|
+| 0 to 3.35 | as in any line, up to phi_col high |
+| 3.95 + 0.4 k, k = 0 to 5 | strobe high for 50 ns, clk rises 60 ns after the strobe and falls 200 ns later; the next code reaches the DAC within a few ns of the clock |
+| 6.07, 6.12 | phi_rst high and phi_col low, then rs_n high |
+
+The trim DAC is unipolar: a bottom plate sits at vss while phi_rst is high and rises to vmid at the release if its bit is set, or later when the bit is set. A code change inside the line therefore moves out by what the same change gives at the release, and the trim_step row holds that within 2%. The preamp's 2/228 um rhigh loads give its outputs a time constant of about 46 ns with the strobe low and about 136 ns with it high, so each decision gets 0.4 us and a short strobe, and the search_settle row holds the preamp within a quarter LSB at each strobe.
+
+From a settled bias to a trimmed channel takes a dark frame (6.1 us), one discarded line per row, the search frame (3.6 us) and the search line, which is 1.8 us longer than a line. For a 128-row array with a 7.5 us line that is 979.0 us, to which the bias start-up adds up to 4.1 us (model's power_up_us; the start-up from the CI run below). The six-frame search it replaces, six fresh frames with a line each, took 53.7 us more. In the channel bench (two rows, 4.35 us lines) the search ends 24.55 us after the dark frame starts.
 
 ## Operating conditions
 

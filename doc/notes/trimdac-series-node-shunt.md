@@ -7,12 +7,12 @@ With the unipolar trim DAC (235 units on its series node), the in-line step benc
 latch_shunt.spice, which every bench with the comparator includes, set a 1 TOhm shunt on every node. ngspice puts it on the inner node of every cap_cmim too, between the kit's 55 mOhm and the capacitor. The 95 bit and centring units have their top plate on the series node, so 96 shunts at 1.8 V drew about 170 pA from it, which on its 0.58 pF is 0.3 mV per us. The devices on the node leak femtoamperes: removing its PMOS reset switch in a copy did not change the ramp. The same drift was present with the earlier DAC (63 units), but every decision then read the same time after its release, so it cancelled.
 
 ## What was tried
-| shunt | DAC node drift | inl and noise at ff_hot |
+| shunt | DAC node drift | operating point |
 |---|---|---|
-| 1 TOhm | 0.3 mV/us | converge |
-| 10 TOhm | 0.03 mV/us | converge |
-| 100 TOhm | | no operating point in either deck |
-| 1 POhm | 0.007 mV/us (search settling bench) | no operating point in either deck |
+| 1 TOhm | 0.3 mV/us | every bench |
+| 10 TOhm | 0.03 mV/us | the channel at tt, ss_cold and ff_hot, inl and noise at ff_hot; the model's loop deck found none |
+| 100 TOhm | | inl and noise at ff_hot found none |
+| 1 POhm | 0.007 mV/us (search settling bench) | inl and noise at ff_hot found none |
 
 ## Fix
-The shunt is 10 TOhm in every bench that includes latch_shunt.spice. With it the one-line search at tt ended on code 24, as the six-frame search does. Turning the units over so that their bottom plates sit on the series node would have hidden the shunt too, but a floating node belongs on the top plate, whose parasitic is the smaller one.
+latch_shunt.spice keeps 1 TOhm, and the three benches that read the DAC at several times after its release (channel, trimstep and searchsettle) raise it to 10 TOhm after the include. With it the one-line search at tt ended on code 24, as the six-frame search does on the same netlists. The other benches hold one code per line and read it at one time, as before. Turning the units over so that their bottom plates sit on the series node would have hidden the shunt too, but a floating node belongs on the top plate, whose parasitic is the smaller one.
