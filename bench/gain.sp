@@ -3,6 +3,9 @@ Charge amplifier gain at setting 4, column to output
 .include ../spice/halim_column.spice
 .include lib/latch_shunt.spice
 
+* The trim DAC's series node must not drift between the two levels.
+.option rshunt=1e13
+
 * Neighbours of the charge amplifier. Where a configuration lists them as cells,
 * signoff drops these copies and uses its own.
 .include ../spice/halim_bias.spice

@@ -3,6 +3,9 @@ Charge amplifier settling for a 1 V output step at gain 4
 .include ../spice/halim_column.spice
 .include lib/latch_shunt.spice
 
+* The trim DAC's series node must not drift while out settles.
+.option rshunt=1e13
+
 * The pixel samples a photodiode level of pd_level before the line and holds it
 * with the plate at its readout level plate_low. The plate step to plate_high in
 * the line moves the column by about 0.25 V and the output by about 1 V at gain 4.

@@ -101,7 +101,7 @@ The plan was reviewed against the specification before design work started, once
 Beyond the specification
 ------------------------
 
-The plan for the work beyond the specification was reviewed against the specification and the landed netlists, first as a whole and then step by step. The findings are R16 to R25. The hold step is built; low-noise mode, the slice's floorplan with the drawn comparator and shifters, and the bank's bias are not built yet, and their rows stand in signoff/pending.
+The plan for the work beyond the specification was reviewed against the specification and the landed netlists, first as a whole and then step by step. The findings are R16 to R25. The trim search in one frame was then reviewed against the landed DAC, logic, amplifier and comparator, which gave R26 to R35. The hold step and the one-line trim search are built; low-noise mode, the slice's floorplan with the drawn comparator and shifters, and the bank's bias are not built yet, and their rows stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,53 @@ The plan for the work beyond the specification was reviewed against the specific
      - minor
      - The comparator and shifters are drawn in their own step, which first writes the slice's floorplan.
      - Not built yet.
+   * - R26
+     - A search that changes the code after phi_rst has fallen, with the DAC whose plates swapped between vss and vmid at the release: a set bit weighs 3.6 V on its unit at the release but 1.8 V when set later, so the search would find a code of half the weight and reach only codes 16 to 47 from 100000.
+     - blocker for the one-line search
+     - The DAC is unipolar: every plate sits at vss in reset and rises to vmid at the release or later if its bit is set, a 32-unit centring capacitor steps the other way, and the series capacitor grows from 27 to 140 units to keep the LSB.
+     - The trimstep bench prints the LSB and the span at gain 1 with halim_cdsamp closing the loop. The search comparison (``make search-compare``) is in the README.
+   * - R27
+     - CI's budget was kept in wall minutes on 8 cores, but CI may run on 2 cores, where 11,200 CPU-seconds and the open steps' 4,000 pass 120 minutes.
+     - major
+     - The budget is kept in CPU-seconds as well, at most 12,000, and the one-line search comes first.
+     - The README records the clean-clone CI run's wall and CPU time.
+   * - R28
+     - A smaller series capacitor or larger units cannot double the unit's weight at sum, Cu Cs / (C_mid + Cs).
+     - major
+     - A larger series capacitor: 140 units with the centring capacitor on the series node, which puts 147 fF on sum (trimdac bench at tt).
+     - trimdac and trimstep benches; the noise row at every corner.
+   * - R29
+     - Comparing the one-line search with the six-frame search of the earlier DAC mixes the search with the DAC's new centring.
+     - major
+     - Both searches run on the new DAC, on the same netlists and seeds, as a make target outside CI.
+     - ``make search-compare`` at tt, ss_cold and ff_hot over three samples each: no two codes more than one LSB apart (README).
+   * - R30
+     - No bench measured an in-line step, and an ideal source on sum cannot show charge lost through a reset switch still conducting at the release.
+     - major
+     - The trimstep bench closes the loop with halim_cdsamp and its reset switch at gain 1, and compares code changes 1 us after the release (32 to 16, 32 to 48, 0 to 1, 0 to 32) with the same changes at the release.
+     - The project row trim_step (within 2% at every corner) and the planted fault trimdac_msb_swapping_unit, which it catches.
+   * - R31
+     - Settling judged by how far out still moves before a strobe misses slow tails, and the MSB is tested at the release, so the largest later step is 16 LSB.
+     - minor
+     - The error at each strobe is taken against the preamp's final value on the same code, from a bench that holds each code for 2 us.
+     - The project row search_settle at ss_cold (searchsettle bench).
+   * - R32
+     - The CPU arithmetic of the plan disagreed with itself and left out the new runs.
+     - minor
+     - The channel run's CPU time is measured on one tt run before and after, and the new rows are counted.
+     - The README's CI wall and CPU time and the channel run's time before and after.
+   * - R33
+     - The larger DAC puts about 100 fF more on sum, which lowers the feedback factor at gain 4 and costs settling at ss_cold.
+     - major
+     - The DAC's load is in every bench that loads sum, and loop, settle, gain4 and noise are rerun with it.
+     - The settle, stability, gain4 and noise rows in CI (README).
+   * - R34
+     - The decisions settle at the comparator's preamp, whose rhigh loads give 46 ns with the strobe low and about 136 ns with it high, so 250 ns a decision leaves more than a quarter LSB.
+     - major
+     - 0.4 us a decision, a 50 ns strobe and the clock 60 ns after the strobe rises.
+     - The project row search_settle: at most a quarter LSB at ss_cold.
+   * - R35
+     - An MSB unit left on the swapping rail weighs 33 units at the release and 32 in line, which moves the trimmed offset by 1.2 mV and fails no other row, and a fault on a channel row would rerun 41 channel runs.
+     - major
+     - The in-line step row holds each step within 2%, and the DAC fault is aimed at it.
+     - The planted fault trimdac_msb_swapping_unit fails trim_step (5.9% at tt, on its own run).

@@ -6,6 +6,6 @@
 *
 * ngspice also puts the shunt on the inner node of every cap_cmim, so the trim
 * DAC's series node, with 95 units on it, drifts by 0.3 mV per us. The benches
-* that read the DAC at several times after the release raise the shunt to
-* 10 TOhm after this include.
+* that read out at more than one time after the release (channel, gain,
+* settle, trimstep, searchsettle) raise the shunt to 10 TOhm after this include.
 .option rshunt=1e12

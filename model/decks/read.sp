@@ -34,6 +34,9 @@ xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
 * The summing node floats while phi_rst is low. This inductor closes the loop
 * for the operating point only and is open above 1 kHz.
 Lloop_dc out sum 1e9
+* The trim DAC's series node floats too, and with its 235 units the amplify
+* operating point at sf_cold was not found without a DC path for it.
+Lmid_dc xdac.mid vmid 1e9
 xout_wire out 0 cparasitic c=150f
 xadc out 0 cap_cmim w=25.82u l=25.82u
 

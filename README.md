@@ -156,7 +156,7 @@ The project needs:
 - Python 3 with venv; numpy, scipy, matplotlib and pytest are installed into build/venv from requirements.txt
 - OpenROAD, Yosys and OpenSTA on the PATH and the OpenROAD flow scripts under `$FLOW_HOME`, for the logic flow
 
-The main job runs the whole channel at tt, prints the trim result and the read-back pattern, and writes a plot of out to doc/channel_out.png:
+The main job runs the whole channel at tt, prints the trim result and the read-back pattern, and writes a plot of out to build/channel_out.png (`make plots` refreshes the datasheet's copy, doc/channel_out.png):
 
     make channel
 
@@ -166,7 +166,7 @@ The tests build both layouts, run the unit tests of the measurement scripts and 
 
 On 8 cores the whole CI run takes 28 min 25 s (the run under Runs), against 25 min 38 s before the trickle and the other rows' loads. The specification rows of halim took 1404 s against 1354 s, and the planted faults 253 s against 134 s, since the new fault reruns the startup row at five corners. The matched rewrite that was to pay for this does not read like a first read (see Runs), so the trim keeps its fresh dark frames.
 
-`make model` runs the model bench at one corner (CORNER=tt by default), `make model-records` at all five with its table and curves, and `make plots` writes the droop and settling plots of the datasheet. `make logic-bench`, `make logic-reset` and `make logic-flow` run the logic checks by themselves.
+`make search-compare` runs the one-line search and the search on six fresh dark frames (bench/compare.toml, bench/channel_frames.sp) on the same netlists and seeds at tt, ss_cold and ff_hot over three samples each, and writes doc/search_compare.md. `make model` runs the model bench at one corner (CORNER=tt by default), `make model-records` at all five with its table and curves, and `make plots` writes the droop and settling plots of the datasheet. `make logic-bench`, `make logic-reset` and `make logic-flow` run the logic checks by themselves.
 
 One bench at one corner runs with `make sim-BENCH CORNER=ss_cold` (for example `make sim-settle`). `make phases` rewrites the generated phase files of the frame benches from scripts/phases.py. `make records` runs the checks that CI leaves out (listed under Runs) through bench/records.toml, which adds two crossed corners and the hold bench to the sign-off configuration.
 

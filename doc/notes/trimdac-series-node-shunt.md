@@ -15,4 +15,4 @@ latch_shunt.spice, which every bench with the comparator includes, set a 1 TOhm 
 | 1 POhm | 0.007 mV/us (search settling bench) | inl and noise at ff_hot found none |
 
 ## Fix
-latch_shunt.spice keeps 1 TOhm, and the three benches that read the DAC at several times after its release (channel, trimstep and searchsettle) raise it to 10 TOhm after the include. With it the one-line search at tt ended on code 24, as the six-frame search does on the same netlists. The other benches hold one code per line and read it at one time, as before. Turning the units over so that their bottom plates sit on the series node would have hidden the shunt too, but a floating node belongs on the top plate, whose parasitic is the smaller one.
+latch_shunt.spice keeps 1 TOhm, and the benches that read out at more than one time after the release (channel, gain, settle, trimstep and searchsettle) raise it to 10 TOhm after the include. With it the one-line search at tt ended on code 24, as the six-frame search does on the same netlists. The drift had also flattered the two amplifier rows, by moving the final level that they read: with the DAC's 95 units at 1 TOhm the CI run on commit c4ef327 gave a gain at setting 4 of 3.963 and a settling time of 177.9 ns at ss_cold, and at 10 TOhm the same benches give 3.976 at ff_hot and 187.9 ns at ss_cold (`signoff sim`, one corner each). The inl, noise and loop benches read one time a line or run AC, and keep 1 TOhm. Turning the units over so that their bottom plates sit on the series node would have hidden the shunt too, but a floating node belongs on the top plate, whose parasitic is the smaller one.
