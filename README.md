@@ -48,40 +48,46 @@ Every bench that runs a pixel carries the column's other 126 rows in halim_colum
 
 ## Results
 
-Every figure below comes from the CI run on commit 5479f00 listed under Runs, with halim_pixel and halim_cdsamp simulated from their extracted layouts and the other blocks from their schematics. A figure is the worst over the five corners unless a corner is named.
+Every figure below comes from the CI run on commit 1ec17a2 listed under Runs, with halim_pixel and halim_cdsamp simulated from their extracted layouts and the other blocks from their schematics. A figure is the worst over the five corners unless a corner is named.
 
 | row | limit | figure | worst at |
 |---|---|---|---|
-| function_tt: readout gain, trim and two-pixel pattern at tt | 0.70 to 1.00 V/V | 0.965 V/V | tt |
-| function: the same at every corner, 8 mismatch samples each | 0.70 to 1.00 V/V | 0.953 to 0.972 V/V | ss_cold, sample 6 |
-| offset after trim at gain 1, magnitude | at most 5 mV | 1.23 mV | tt, sample 1 |
+| function_tt: readout gain, trim and two-pixel pattern at tt | 0.70 to 1.00 V/V | 0.964 V/V | tt |
+| function: the same at every corner, 8 mismatch samples each | 0.70 to 1.00 V/V | 0.953 to 0.972 V/V | ss_cold, sample 5 |
+| offset after trim at gain 1, magnitude | at most 5 mV | 2.20 mV | ff_hot, sample 2 |
 | supply current at tt | at most 300 uA | 287 uA | tt |
 | hold droop over 1 ms at 70 C | at most 5 mV | 0.010 to 0.019 mV | tt |
 | hold droop, stretch | at most 1 mV | 0.010 to 0.019 mV, met | tt |
-| gain at setting 4 | 3.92 to 4.08 | 3.973 to 3.980 | ff_hot |
-| settling at gain 4 to 1 mV | at most 200 ns | 129 to 183 ns | ss_cold |
-| INL at gain 1 | at most 1% | 0.49 to 0.69% | ff_hot |
+| gain at setting 4 | 3.92 to 4.08 | 3.976 to 3.984 | ff_hot |
+| settling at gain 4 to 1 mV | at most 200 ns | 133 to 188 ns | ss_cold |
+| INL at gain 1 | at most 1% | 0.50 to 0.67% | ff_hot |
 | noise at the photodiode at 70 C, estimate | at most 1 mV rms | 0.627 to 0.633 mV rms | ff_hot |
-| loop phase margin, four gains and reset | at least 60 deg | 70.9 deg | fs_hot |
+| loop phase margin, four gains and reset | at least 60 deg | 72.0 deg | fs_hot |
 | bias start-up | at most 10 us | 2.6 to 4.1 us | ss_cold |
 | comparator offset sigma, 30 samples (schematic) | at most 1 mV | 0.70 mV | tt |
-| model against transistors, gain at setting 4 | at most 1% | 0.009 to 0.078% | tt |
-| the model's own amplifier gain at setting 4 (own row) | 3.92 to 4.08 | 3.981 | tt |
+| model against transistors, gain at setting 4 | at most 1% | 0.0003 to 0.131% | fs_hot |
+| the model's own amplifier gain at setting 4 (own row) | 3.92 to 4.08 | 3.980 | tt |
+| in-line trim steps against the release (own row, trim_step) | within 2% | 0 to 0.011% | ff_hot |
+| preamp at each strobe of the search line (own row, search_settle) | at most 0.25 LSB at ss_cold | 0.025 LSB (0.030 mV) | ss_cold |
 | logic testbench failures | 0 | 0 | |
 | unknown outputs after reset (Icarus) | 0 | 0 | |
 | detailed-route violations of halim_ctrl | 0 | 0 | |
 | setup and hold slack, slow corner, 5% derate | at least 0 ns | 11.31 and 0.258 ns | |
 | setup and hold slack, fast corner, 5% derate | at least 0 ns | 11.60 and 0.079 ns | |
 
-The row model_amplifier_gain4 is the project's own. It holds the model's gain to the limits of the gain row, so that a slip in the drawn amplifier moves a figure of the model as well as the transistors' gain. The planted faults are all caught: bias_no_startup and vbt_diode_one_unit (the vbt diode entered as one trickle unit instead of fifteen, so the reference's trickle carries 1.2 to 2.0 uA against its 50 to 150 nA range) fail startup with 140 us, ctrl_decision_bit fails logic_bench with 5409 failures, and cdsamp_cf1_unit (the gain-4 feedback unit entered and drawn at 11.91 um) fails gain4 at 4.30 and the model's gain at 4.30.
+The rows model_amplifier_gain4, trim_step and search_settle are the project's own. model_amplifier_gain4 holds the model's gain to the limits of the gain row, so that a slip in the drawn amplifier moves a figure of the model as well as the transistors' gain. trim_step (bench/trimstep.sp) closes the loop with halim_cdsamp and its reset switch at gain 1 and compares the code changes 32 to 16, 32 to 48, 0 to 1 and 0 to 32, made 1 us after the release, with the same changes made at the release. The same bench gives an LSB of 1.169 to 1.183 mV and a span of +37.4 to +37.9 mV (code 0) and -36.2 to -36.7 mV (code 63) about code 100000. search_settle (bench/searchsettle.sp) holds each code of two searches (32, 48, 40, 44, 42, 43 and 32, 16, 24, 20, 22, 21) for 2 us, strobes 335 ns after each change as the search line does, and refers the preamp's differential output at the strobe, against its final value on the same code, to its input through the preamp's gain of 10.1.
 
-The droop row is now set by leakage alone, because the trickle holds every deselected follower's source. Before it, the extracted pixel drooped 0.13 to 1.84 mV, almost all of it the follower's floating source coupling into the hold node. Most of the bench's figure in CI is a numerical floor that the kit's MIM model leaves on a hold node above 1 V; with it taken out, as in the droop sweep below, the droop at 70 C is 2.1 uV boosted and 1.2 to 4.2 uV unboosted (doc/notes/droop-microvolt-floor.md). In CI the droop deck's operating point converges only through ngspice's transient fallback, which signoff notes; the hold nodes are written by the bench's own samples long before the hold window opens.
+The planted faults are all caught: bias_no_startup and vbt_diode_one_unit (the vbt diode entered as one trickle unit instead of fifteen) fail startup with 140 us, ctrl_decision_bit fails logic_bench with 5409 failures, cdsamp_cf1_unit (the gain-4 feedback unit entered and drawn at 11.91 um) fails gain4 at 4.29 to 4.30 and the model's gain at 4.30, and trimdac_msb_swapping_unit (one MSB unit of the trim DAC left on the swapping rails of the earlier DAC) fails trim_step with 5.9% at every corner.
 
-The noise stretch row is missed and gates nothing: 0.633 mV rms against 0.6 mV. Two hard resets on the 28 fF photodiode node (0.58 mV at 70 C) and the two hold samples already give at least 0.61 mV.
+The droop row is set by leakage alone, because the trickle holds every deselected follower's source. Most of the bench's figure in CI is a numerical floor that the kit's MIM model leaves on a hold node above 1 V; with it taken out, as in the droop sweep below, the droop at 70 C is 2.1 uV boosted and 1.2 to 4.2 uV unboosted (doc/notes/droop-microvolt-floor.md). In CI the droop deck's operating point converges only through ngspice's transient fallback, which signoff notes; the hold nodes are written by the bench's own samples long before the hold window opens.
 
-The supply row counts what a 128-row column draws: the 128 trickles (12.8 uA at tt), the 128 bleeds (6.4 uA), the vbt diode (1.5 uA) and vbl's diode at 5 uA, which together take the channel from 261 to 287 uA at tt. At ff_hot it reaches 400 uA; the row is judged at tt only.
+The noise stretch row is missed and gates nothing: 0.633 mV rms against 0.6 mV. Two hard resets on the 28 fF photodiode node (0.58 mV at 70 C) and the two hold samples already give at least 0.61 mV. The larger trim DAC did not move the estimate at any corner.
 
-The channel run also prints the figures of the design review. Over the 41 channel runs the trim code lies between 16 and 28 (never 0 or 63), the untrimmed offset (offset_before_mv, on a fresh frame at code 100000) between -18.9 and -4.5 mV, and offset_signed_mv between -1.10 and +1.23 mV with a mean of +0.10 mV. The untrimmed offset at ff_hot moved from about -10 to -19 mV with the trickle, because a frame's sample and a rewrite of the same dark level differ by about 17 mV there (doc/notes/rewrite-float-age.md); it stays within 60% of the DAC's +/- 38 mV. The trim ends 0 to 1 LSB above the comparator's threshold (see Logic), which is why the mean is positive. The full-scale span at gain 1 is 0.755 to 0.769 V. The column source keeps at least 270 mV above saturation at the dark level (fs_hot, sample 2). After the power-up frame out stays between 1.05 and 1.96 V. Its top is a short kick of up to 0.16 V above vmid when Cin meets the column at the start of a reset read, and the lowest level is the full-scale pixel at gain 1.
+The supply row counts what a 128-row column draws: the 128 trickles (12.8 uA at tt), the 128 bleeds (6.4 uA), the vbt diode (1.5 uA) and vbl's diode at 5 uA. At ff_hot the channel reaches 400 uA; the row is judged at tt only.
+
+The trim DAC's larger series capacitor puts 147 fF on sum, 100 fF more than before, and the settling row moved from 183 to 188 ns at ss_cold. Part of that is the bench itself: the latch shunt on the DAC's MIM units drained its series node in the earlier runs and flattered settle and gain4, and these benches now run with a 10 TOhm shunt (doc/notes/trimdac-series-node-shunt.md). Gain at setting 4 reads 3.976 to 3.984, against 3.973 to 3.980 before, and the loop's margin 72.0 deg, against 70.9.
+
+The channel run also prints the figures of the design review. Over the 41 channel runs the trim code lies between 17 and 28 (never 0 or 63), the untrimmed offset (offset_before_mv, read at the search line's first strobe on code 100000) between -18.5 and -4.0 mV, within 60% of the DAC's span, and offset_signed_mv between -1.51 and +2.20 mV with a mean of +0.23 mV. The trim ends 0 to 1 LSB above the comparator's threshold (see Logic), which is why the mean is positive. The one-line search reads out with less of the column's slow tail than the offset line does, because its later strobes come 1.0 to 2.6 us after phi_col rises and the offset line's comes at 0.8 us, so it can end one code higher than the six-frame search (see Runs), and the widest trimmed offsets are 0.5 to 1 mV wider than before. The full-scale span at gain 1 is 0.755 to 0.769 V. The column source keeps at least 269 mV above saturation at the dark level (fs_hot, sample 2). After the power-up frame out stays between 1.05 and 1.95 V. Its top is a short kick of up to 0.15 V above vmid when Cin meets the column at the start of a reset read, and the lowest level is the full-scale pixel at gain 1.
 
 Only a last line of SIGNOFF PASS from `signoff run` signs the design off. Every row and part that is not met stands in [signoff/pending](signoff/pending) with its best figure and the reason, and CI prints that list after every run. The datasheet, with the error budget and the hold capacitor's sizing, is [doc/datasheet.md](doc/datasheet.md).
 
@@ -104,7 +110,7 @@ The design review of the plan and the tests that cover each finding are in [doc/
 
 ## Model
 
-model/halim_model.py is the channel written as its equations: the photodiode's conversion on its own capacitance, the pixel's transfer from pd to the column, the hold capacitor's kT/C and leakage droop, the charge amplifier's gain Cin/Cf / (1 + 1/(A beta)) with beta = Cf / (Cin + Cf + Cs), the trim step, the noise terms and the settling of a column step through a slew-limited amplifier. It carries what CI cannot run on transistors: the transfer curve at every gain, the photon transfer curve with shot noise, full well, read noise and dynamic range.
+model/halim_model.py is the channel written as its equations: the photodiode's conversion on its own capacitance, the pixel's transfer from pd to the column, the hold capacitor's kT/C and leakage droop, the charge amplifier's gain Cin/Cf / (1 + 1/(A beta)) with beta = Cf / (Cin + Cf + Cs), the trim step, the code of zero trim charge and an in-line code change against the same change at the release, the power-up time to a trimmed channel, the noise terms and the settling of a column step through a slew-limited amplifier. It carries what CI cannot run on transistors: the transfer curve at every gain, the photon transfer curve with shot noise, full well, read noise and dynamic range.
 
 Every parameter comes from short runs of the blocks at the corner being judged, which model/characterise.py writes from the decks in model/decks/ and runs through signoff's header and netlist (`signoff sim ... model`, the extracted pixel and amplifier):
 
@@ -117,7 +123,7 @@ Every parameter comes from short runs of the blocks at the corner being judged, 
 | loop | AC at eight output levels | the OTA's open-loop gain against output level, closed-loop bandwidth at gain 4 |
 | caps | AC with sum, col and out driven | Cin, Cf and the total on sum at every gain setting |
 | step | transient | output slew at gain 4 |
-| trim | transient | trim DAC charge per code |
+| trim | transient | trim DAC charge at the release for codes 0, 32 and 63, and for code 0 changed to 63 after the release |
 
 The same command then reads one row at gain 4 on transistors, dark and lit with the same history (model/decks/gain4.sp, a run apart from the parameter runs), and prints model.gain4_error_pct, the model's gain against the transistors' for the same photodiode levels. It exits non-zero when any simulation or measure fails. `make model-records` runs it at the five corners and writes doc/model_corners.md and the two curves below. The design failures met on the way are in doc/notes/model-input-capacitance-per-gain.md and doc/notes/model-reselection-kick.md.
 
@@ -128,7 +134,7 @@ The same command then reads one row at gain 4 on transistors, dark and lit with 
 
 rtl/halim_ctrl.sv runs the trim search and decodes the gain. Three command benches check it, each once with no analog corner:
 
-- bench/logic/halim_ctrl_tb.sv, a self-checking testbench around a behavioural model of the trim loop (modelled offset, DAC step with its half-LSB shift, comparator offset). It runs every one of the 64 codes at three points of each code's bin and three DAC and comparator settings, offsets beyond both ends, the discarded line with cmp at 0 and 1, the forced gain during the search, the gain decode, done and a reset in mid-search, and prints failures.
+- bench/logic/halim_ctrl_tb.sv, a self-checking testbench around a behavioural model of the trim loop (modelled offset, unipolar DAC step with its zero on code 32, comparator offset). It runs every one of the 64 codes at three points of each code's bin and three DAC and comparator settings, offsets beyond both ends, the discarded line with cmp at 0 and 1, the forced gain during the search, the gain decode, done and a reset in mid-search, and prints failures.
 - bench/logic/halim_ctrl_reset_tb.sv, an Icarus reset test that counts any X or Z on an output during and after reset.
 - scripts/logic_flow.py, which runs the stock OpenROAD flow (ORFS, platform ihp-sg13g2, flow/halim_ctrl/) at a 20 ns clock with a 5% derate, repairs at the slow and the fast corner, and times the routed block with OpenSTA at each corner alone. It prints the detailed-route violations and the worst setup and hold slack at each corner.
 
@@ -164,7 +170,7 @@ The tests build both layouts, run the unit tests of the measurement scripts and 
 
     make test
 
-On 8 cores the whole CI run takes 28 min 25 s (the run under Runs), against 25 min 38 s before the trickle and the other rows' loads. The specification rows of halim took 1404 s against 1354 s, and the planted faults 253 s against 134 s, since the new fault reruns the startup row at five corners. The matched rewrite that was to pay for this does not read like a first read (see Runs), so the trim keeps its fresh dark frames.
+On 8 cores the whole CI run takes 26 min 22 s, and `make test` inside it 26 min 4 s of wall time and 10,534 CPU-seconds (user 10,456 s and system 78 s, as bash's `time` prints them), against 27.1 minutes and about 11,200 CPU-seconds before the search took one frame. A 2-core machine needs at least 88 minutes for it. The channel run simulates 50.8 us where it simulated 88.75 us. On one run at tt each, side by side on this machine, it took 129 CPU-seconds against 191, and the 41 channel runs in CI took 119 to 144 s each against 170 to 200. That saving is smaller than the 100 to 115 s a run that the plan expected, and the new rows add about 330 CPU-seconds (trim_step at five corners, search_settle at ss_cold) and the new fault about 250.
 
 `make search-compare` runs the one-line search and the search on six fresh dark frames (bench/compare.toml, bench/channel_frames.sp) on the same netlists and seeds at tt, ss_cold and ff_hot over three samples each, and writes doc/search_compare.md. `make model` runs the model bench at one corner (CORNER=tt by default), `make model-records` at all five with its table and curves, and `make plots` writes the droop and settling plots of the datasheet. `make logic-bench`, `make logic-reset` and `make logic-flow` run the logic checks by themselves.
 
@@ -176,13 +182,15 @@ All runs are on this machine (8 cores). halim_pixel and halim_cdsamp are simulat
 
 | run | command | what it gave |
 |---|---|---|
-| CI | `.ci/run` on a clean clone of commit 5479f00, with an empty HOME and shared/ beside it | every figure under Results. `signoff run signoff/halim.toml` passed all 21 specification items in 1404 s (41 channel runs of 170 to 197 s each) and all five planted faults in 253 s, and ended in SIGNOFF PASS, as did halim_pixel and halim_cdsamp. The whole run took 28 min 25 s on 8 cores |
-| model records | `make model-records` on commit 5479f00 (its five corners run side by side, then model/report.py) | doc/model_corners.md and the two model curves |
-| plots | `make plots` on commit 5479f00 | doc/droop_time.png and doc/settle_step.png; the benches gave droop 0.0193 and 0.0128 mV (boosted, not) at ff_hot and settling 183.5 and 155.7 ns at ss_cold and tt |
+| CI | `.ci/run` on a clean clone of commit 1ec17a2, with an empty HOME and shared/ beside it | every figure under Results. `signoff run signoff/halim.toml` passed all 23 specification and project items in 1192 s (41 channel runs of 119 to 144 s each) and all six planted faults in 336 s, and ended in SIGNOFF PASS, as did halim_pixel and halim_cdsamp. The whole run took 26 min 22 s on 8 cores, and `make test` 10,534 CPU-seconds. An earlier CI run on commit c4ef327 failed on the model at sf_cold, whose read deck found no operating point with the larger DAC's series node floating; the deck now gives that node a DC path |
+| channel run, before and after | `signoff sim signoff/halim.toml channel --corner tt --samples 0` on commits 87ac815 and 1ec17a2, side by side | 88.75 us simulated in 191 CPU-seconds (six-frame search, earlier DAC) against 50.8 us in 129 CPU-seconds |
+| search comparison | `make search-compare` on commit f940d45, with the 10 TOhm shunt that the channel decks now carry | doc/search_compare.md, below |
+| model records | `make model-records` on commit 1ec17a2 (its five corners one after another, then model/report.py) | doc/model_corners.md and the two model curves |
+| plots | `make plots` on commit 1ec17a2 | doc/droop_time.png, doc/settle_step.png and doc/channel_out.png; the benches gave droop 0.0193 and 0.0128 mV (boosted, not) at ff_hot and settling 187.9 and 160.0 ns at ss_cold and tt |
 | droop sweep | `make droop-sweep HOLD_CAPACITOR=9` on commit 5479f00 (122 s) | doc/droop_sweep.md, doc/droop_temperature.png and doc/droop_hold_time.png, below |
 | records | `make records` on commit 5479f00, each line run once (9 min 31 s) | the table below |
 
-Runs outside CI (`make records`), on the netlists and benches of commit 5479f00.
+Runs outside CI (`make records`), on the netlists and benches of commit 5479f00. They were not rerun with the unipolar trim DAC and the one-line search; the trim DAC enters them only as a load on sum at a fixed code.
 
 | case | corner | result |
 |---|---|---|
@@ -198,7 +206,7 @@ Runs outside CI (`make records`), on the netlists and benches of commit 5479f00.
 | level shifters | fs_hot (fs, 70 C, vdd 3.0 V, vddl 1.32 V) | delay 2.71 ns up, 0.44 ns down, outputs at the rails |
 | dark and half-scale row read 1 ms after the sample against the first row | ss_cold | 0.021 mV lower and 0.009 mV lower |
 | the same | ff_hot | 0.015 mV lower and 0.062 mV higher |
-| a dark row read a second time right after its first read (rewrite_dark_mv) | ss_cold, ff_hot | 5.16 and 16.1 mV higher, so the trim stays on fresh dark frames |
+| a dark row read a second time right after its first read (rewrite_dark_mv) | ss_cold, ff_hot | 5.16 and 16.1 mV higher, so the trim reads a fresh dark frame |
 | follower's source-gate voltage at the rewrite's reselect, short of its settled value (psg_short_mv) | ss_cold, ff_hot | 0.059 and 0.085 mV |
 | hold node current by path (leak_paths, pixel schematic) | ff_hot | see the datasheet's section on the hold capacitor |
 
@@ -209,6 +217,14 @@ The droop sweep takes out the numerical floor that the kit's MIM model leaves at
 ![droop against temperature](doc/droop_temperature.png)
 ![droop against hold time](doc/droop_hold_time.png)
 
-`make hold-start` runs the channel at tt with the hold nodes starting at 0 V and at vdd. On commit 5479f00 both runs ended at code 24 with an offset after trim of -0.24 mV (untrimmed -9.45 and -9.37 mV). `make channel` on the same commit gave the plot below (code 24, offset -9.4 mV before the trim and -0.2 mV after, readout gains 0.954 and 0.965).
+The one-line search and the six-frame search, both on the unipolar DAC with the same netlists and seeds (`make search-compare`, three samples at each of tt, ss_cold and ff_hot, pixel and amplifier extracted), never end more than one code apart. Five of the nine pairs agree, and in the other four the one-line search ends one code higher. Its untrimmed offset at the first strobe reads 0.13 mV lower, because that strobe comes 0.6 us after phi_col rises instead of 0.8 us, while its last decisions come 1.8 to 2.6 us after it, when the column's slow tail (about 0.3 mV at 0.8 us, with a time constant near 0.37 us at tt) has gone. The offset line reads at 0.8 us, so a one-line trim ends up to one LSB lower there than a six-frame trim would.
+
+| corner | sample | code, one line | code, six frames | offset after trim, one line (mV) | six frames (mV) |
+|---|---|---|---|---|---|
+| tt | 1, 2, 3 | 26, 25, 24 | 26, 25, 23 | -0.50, +2.13, +0.56 | -0.48, +2.07, +1.76 |
+| ss_cold | 1, 2, 3 | 28, 27, 26 | 28, 27, 25 | -0.20, +1.95, +0.50 | -0.19, +1.95, +1.65 |
+| ff_hot | 1, 2, 3 | 22, 20, 19 | 21, 19, 19 | -1.51, +2.20, +0.81 | -0.51, +3.46, +0.87 |
+
+`make hold-start` runs the channel at tt with the hold nodes starting at 0 V and at vdd. On commit 1ec17a2 both runs ended at code 24 with an offset after trim of +0.5 mV (untrimmed -9.0 mV in both). `make plots` on the same commit gave the plot below (code 24, offset -9.0 mV before the trim and +0.5 mV after, readout gains 0.953 and 0.964). The six decisions sit at 23.3 to 25.3 us, in the first line after the second frame.
 
 ![out during the trim search, the dark line and the two-pixel frame at tt](doc/channel_out.png)

@@ -99,25 +99,29 @@ Minimum and maximum are over the five corners and their mismatch samples, typica
 
 | parameter | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|
-| readout gain at gain 1, pd to out, 8 mismatch samples a corner | 0.953 | 0.965 | 0.972 | V/V | 0.70 to 1.00 | CI, channel bench, extracted |
-| offset after trim at gain 1, magnitude, 41 runs | 0.01 | | 1.23 | mV | 5 | CI, channel bench, extracted |
+| readout gain at gain 1, pd to out, 8 mismatch samples a corner | 0.953 | 0.964 | 0.972 | V/V | 0.70 to 1.00 | CI, channel bench, extracted |
+| offset after trim at gain 1, magnitude, 41 runs | 0.00 | 0.46 | 2.20 | mV | 5 | CI, channel bench, extracted |
 | supply current, analog and logic | 207 | 287 | 400 | uA | 300 at tt | CI, channel bench, extracted |
 | hold droop over 1 ms at 70 C | 0.010 | 0.019 | 0.019 | mV | 5 | CI, droop bench, extracted pixel |
-| amplifier gain at setting 4, column to out | 3.973 | 3.977 | 3.980 | V/V | 3.92 to 4.08 | CI, gain bench, extracted |
-| settling of a 1 V step at gain 4 to 1 mV | 129 | 156 | 183 | ns | 200 | CI, settle bench, extracted |
-| INL at gain 1 over 0.8 V at pd | 0.49 | 0.60 | 0.69 | % | 1 | CI, inl bench, extracted |
+| amplifier gain at setting 4, column to out | 3.976 | 3.980 | 3.984 | V/V | 3.92 to 4.08 | CI, gain bench, extracted |
+| settling of a 1 V step at gain 4 to 1 mV | 133 | 160 | 188 | ns | 200 | CI, settle bench, extracted |
+| INL at gain 1 over 0.8 V at pd | 0.50 | 0.60 | 0.67 | % | 1 | CI, inl bench, extracted |
 | noise at pd, gain 1, 70 C (estimate from .noise) | 0.627 | 0.630 | 0.633 | mV rms | 1 | CI, noise bench, extracted |
-| loop phase margin, four gains and reset | 70.9 | 73.2 | 74.1 | deg | 60 | CI, loop bench, extracted |
+| loop phase margin, four gains and reset | 72.0 | 74.9 | 76.0 | deg | 60 | CI, loop bench, extracted |
 | bias start-up, vbt included | 2.6 | 3.2 | 4.1 | us | 10 | CI, startup bench, schematic bias with extracted loads |
 | comparator offset sigma, 30 samples | 0.62 | 0.70 | 0.90 | mV | 1 at tt | CI (tt) and make records (ss_cold, ff_hot), schematic |
-| model against transistors, gain at setting 4 | 0.009 | 0.078 | 0.078 | % | 1 | CI, model bench, extracted |
+| model against transistors, gain at setting 4 | 0.0003 | 0.047 | 0.131 | % | 1 | CI, model bench, extracted |
 | conversion gain at pd | 5.68 | 5.68 | 5.69 | uV/e- | | model |
 | full well, gain 1 (0.8 V at pd) | 140.6 | 140.7 | 140.9 | ke- | | model |
 | full well, gain 8 (1 V at out) | 22.8 | 22.8 | 23.0 | ke- | | model |
 | read noise, gain 1, at the corner's temperature | 97 | 102 | 110 | e- rms | | model |
 | dynamic range, gain 1 | 62.1 | 62.8 | 63.2 | dB | | model |
 | dynamic range, gain 8 | 46.6 | 47.1 | 47.6 | dB | | model |
-| trim step at gain 1 | 1.173 | 1.180 | 1.187 | mV | | model (trim DAC schematic) |
+| trim step at gain 1 | 1.169 | 1.175 | 1.183 | mV | | CI, trimstep bench, amplifier extracted, DAC schematic |
+| trim span about code 100000, code 0 and code 63 | +37.4, -36.2 | +37.6, -36.4 | +37.9, -36.7 | mV | | CI, trimstep bench |
+| trim code change in line against the release | 0 | 0.005 | 0.011 | % | 2 (own row) | CI, trimstep bench |
+| preamp settling at each strobe of the search line, ss_cold | | | 0.025 | LSB | 0.25 (own row) | CI, searchsettle bench |
+| power-up to a trimmed channel, 128 rows, 7.5 us line, from a settled bias | | 979 | | us | | model |
 
 The model's table at every corner and gain is in [model_corners.md](model_corners.md).
 
@@ -186,11 +190,12 @@ The model's columns are at the corner's own temperature, the noise bench's at 70
 
 | block | source | figure | source of figure |
 |---|---|---|---|
-| trim DAC and logic | the search ends 0 to 1 LSB above the comparator threshold | 0 to 1.19 mV | model, logic bench |
+| trim DAC and logic | the search ends 0 to 1 LSB above the comparator threshold | 0 to 1.18 mV | trimstep bench, logic bench |
+| search line against the offset line | the later strobes see less of the column's slow tail than the offset line's read at 0.8 us | up to 1 LSB lower at the offset line | `make search-compare` |
 | comparator | offset, 3 sigma | 2.1 mV (tt), 2.7 mV (ff_hot) | comparator bench |
-| total, measured | | 1.23 mV at most over 41 runs | channel bench |
+| total, measured | | 2.20 mV at most over 41 runs | channel bench |
 
-The trim search keeps a bit while out stays above vmid, so it ends on the highest code that still leaves out above the threshold. The residual is therefore one-sided, 0 to 1 LSB, not the half LSB either way of the offset budget in HALIM architecture, section Budgets. The sum of the worst terms, 3.9 mV at ff_hot, stays within 5 mV. A row read 1 ms after the sample reads within 0.021 mV (ss_cold) and 0.062 mV (ff_hot) of the frame's first row, dark and lit (hold bench with no shunt, `make records`, pixel and amplifier extracted), so every row of a frame keeps the trimmed offset.
+The trim search keeps a bit while out stays above vmid, so it ends on the highest code that still leaves out above the threshold. The residual is therefore one-sided, 0 to 1 LSB, not the half LSB either way of the offset budget in HALIM architecture, section Budgets. The search line's term has the opposite sign to the search's residual, so together they span -1 to +1 LSB, and the sum of the worst terms stays 3.9 mV at ff_hot, within 5 mV. The channel runs measure at most 2.20 mV. A row read 1 ms after the sample reads within 0.021 mV (ss_cold) and 0.062 mV (ff_hot) of the frame's first row, dark and lit (hold bench with no shunt, `make records`, pixel and amplifier extracted), so every row of a frame keeps the trimmed offset.
 
 ### Gain error at gain 1
 
@@ -216,13 +221,14 @@ The routed block has no detailed-route violations. The self-checking testbench (
 
 | run | command | what it gave |
 |---|---|---|
-| CI | `.ci/run` on a clean clone of commit 5479f00 | every transistor row above, extracted pixel and amplifier |
-| model records | `make model-records` on commit 5479f00 | the model rows, model_corners.md and the two curves |
+| CI | `.ci/run` on a clean clone of commit 1ec17a2 | every transistor row above, extracted pixel and amplifier |
+| search comparison | `make search-compare` on commit f940d45 | the search line against the six-frame search (README, Runs) |
+| model records | `make model-records` on commit 1ec17a2 | the model rows, model_corners.md and the two curves |
 | records | `make records` on commit 5479f00 | comparator sigma at ss_cold and ff_hot, the 1 ms hold, the leakage paths on the pixel schematic |
 | droop sweep | `make droop-sweep HOLD_CAPACITOR=9` on commit 5479f00 | droop_sweep.md and its two plots, extracted pixel |
 | leakage paths, extracted | `signoff sim bench/records.toml leak_paths --corner ff_hot --at devices=0 --at hold_capacitor=9 --at hold_dark=1.1124 --at hold_bright=0.18456 --at boost=0.3961` on commit 5479f00 | the extracted rows of the leakage table |
-| plots | `make plots` on commit 5479f00 | droop_time.png and settle_step.png |
+| plots | `make plots` on commit 1ec17a2 | droop_time.png, settle_step.png and channel_out.png |
 
 ![settling step](settle_step.png)
 
-The plot is the settle bench at ss_cold and tt (`make plots`, extracted pixel and amplifier). The model's settling time, a slew followed by the column's and the amplifier's time constants, is 113 to 155 ns over the corners, 15 to 18% below the bench, because it treats both as first-order stages and does not carry the slow tail that the plot shows after the first 200 ns.
+The plot is the settle bench at ss_cold and tt (`make plots`, extracted pixel and amplifier). The model's settling time, a slew followed by the column's and the amplifier's time constants, is 114 to 156 ns over the corners, 14 to 17% below the bench, because it treats both as first-order stages and does not carry the slow tail that the plot shows after the first 200 ns.
