@@ -34,13 +34,13 @@ def compare(line_runs, frame_runs):
         missing = sorted(set(line_runs) ^ set(frame_runs))
         raise measure.MeasureError(f"runs without a twin: {missing}")
     rows = []
-    for key in sorted(line_runs, key=lambda key: (key[0], key[1])):
+    for key in sorted(line_runs):
         line, frames = line_runs[key], frame_runs[key]
         rows.append({
             "corner": key[0],
             "sample": key[1],
             "code_line": line["trim_code"],
-            "code_frames": frame_runs[key]["trim_code"],
+            "code_frames": frames["trim_code"],
             "difference": line["trim_code"] - frames["trim_code"],
             "offset_line_mv": line["offset_signed_mv"],
             "offset_frames_mv": frames["offset_signed_mv"],
