@@ -87,7 +87,7 @@ The supply row counts what a 128-row column draws: the 128 trickles (12.8 uA at 
 
 The trim DAC's larger series capacitor puts 147 fF on sum, 100 fF more than before, and the settling row moved from 183 to 188 ns at ss_cold. Part of that is the bench itself: the latch shunt on the DAC's MIM units drained its series node in the earlier runs and flattered settle and gain4, and these benches now run with a 10 TOhm shunt (doc/notes/trimdac-series-node-shunt.md). Gain at setting 4 reads 3.976 to 3.984, against 3.973 to 3.980 before, and the loop's margin 72.0 deg, against 70.9.
 
-The channel run also prints the figures of the design review. Over the 41 channel runs the trim code lies between 17 and 28 (never 0 or 63), the untrimmed offset (offset_before_mv, read at the search line's first strobe on code 100000) between -18.5 and -4.0 mV, within 60% of the DAC's span, and offset_signed_mv between -1.51 and +2.20 mV with a mean of +0.23 mV. The trim ends 0 to 1 LSB above the comparator's threshold (see Logic), which is why the mean is positive. The one-line search reads out with less of the column's slow tail than the offset line does, because its later strobes come 1.0 to 2.6 us after phi_col rises and the offset line's comes at 0.8 us, so it can end one code higher than the six-frame search (see Runs), and the widest trimmed offsets are 0.5 to 1 mV wider than before. The full-scale span at gain 1 is 0.755 to 0.769 V. The column source keeps at least 269 mV above saturation at the dark level (fs_hot, sample 2). After the power-up frame out stays between 1.05 and 1.95 V. Its top is a short kick of up to 0.15 V above vmid when Cin meets the column at the start of a reset read, and the lowest level is the full-scale pixel at gain 1.
+The channel run also prints the figures of the design review. Over the 41 channel runs the trim code lies between 17 and 28 (never 0 or 63), the untrimmed offset (offset_before_mv, read at the search line's first strobe on code 100000) between -18.5 and -4.0 mV, within 60% of the DAC's span, and offset_signed_mv between -1.51 and +2.20 mV with a mean of +0.23 mV. The trim ends 0 to 1 LSB above the comparator's threshold (see Logic), which is why the mean is positive. The one-line search reads out with less of its slow tail after phi_col rises than the offset line does, because its later strobes come 1.0 to 2.6 us after phi_col rises and the offset line's comes at 0.8 us, so it can end one code higher than the six-frame search (see Runs), and the trimmed offsets reach 0.4 mV further below zero and 1.0 mV further above it than before (-1.10 to +1.23 mV). The full-scale span at gain 1 is 0.755 to 0.769 V. The column source keeps at least 269 mV above saturation at the dark level (fs_hot, sample 2). After the power-up frame out stays between 1.05 and 1.95 V. Its top is a short kick of up to 0.15 V above vmid when Cin meets the column at the start of a reset read, and the lowest level is the full-scale pixel at gain 1.
 
 Only a last line of SIGNOFF PASS from `signoff run` signs the design off. Every row and part that is not met stands in [signoff/pending](signoff/pending) with its best figure and the reason, and CI prints that list after every run. The datasheet, with the error budget and the hold capacitor's sizing, is [doc/datasheet.md](doc/datasheet.md).
 
@@ -217,7 +217,7 @@ The droop sweep takes out the numerical floor that the kit's MIM model leaves at
 ![droop against temperature](doc/droop_temperature.png)
 ![droop against hold time](doc/droop_hold_time.png)
 
-The one-line search and the six-frame search, both on the unipolar DAC with the same netlists and seeds (`make search-compare`, three samples at each of tt, ss_cold and ff_hot, pixel and amplifier extracted), never end more than one code apart. Five of the nine pairs agree, and in the other four the one-line search ends one code higher. Its untrimmed offset at the first strobe reads 0.13 mV lower, because that strobe comes 0.6 us after phi_col rises instead of 0.8 us, while its last decisions come 1.8 to 2.6 us after it, when the column's slow tail (about 0.3 mV at 0.8 us, with a time constant near 0.37 us at tt) has gone. The offset line reads at 0.8 us, so a one-line trim ends up to one LSB lower there than a six-frame trim would.
+The one-line search and the six-frame search, both on the unipolar DAC with the same netlists and seeds (`make search-compare`, three samples at each of tt, ss_cold and ff_hot, pixel and amplifier extracted), never end more than one code apart. Five of the nine pairs agree, and in the other four the one-line search ends one code higher. Its untrimmed offset at the first strobe reads 0.13 mV lower, because that strobe comes 0.6 us after phi_col rises instead of 0.8 us, while its last decisions come 1.8 to 2.6 us after it, when the slow tail of out after phi_col rises has gone. In the channel run at tt on commit 1ec17a2 (the before-and-after run under Runs, pixel and amplifier extracted) that tail decays with a time constant of about 0.3 us and leaves about 0.2 mV at 0.8 us. The offset line reads at 0.8 us, so a one-line trim ends up to one LSB lower there than a six-frame trim would.
 
 | corner | sample | code, one line | code, six frames | offset after trim, one line (mV) | six frames (mV) |
 |---|---|---|---|---|---|

@@ -191,7 +191,7 @@ The model's columns are at the corner's own temperature, the noise bench's at 70
 | block | source | figure | source of figure |
 |---|---|---|---|
 | trim DAC and logic | the search ends 0 to 1 LSB above the comparator threshold | 0 to 1.18 mV | trimstep bench, logic bench |
-| search line against the offset line | the later strobes see less of the column's slow tail than the offset line's read at 0.8 us | up to 1 LSB lower at the offset line | `make search-compare` |
+| search line against the offset line | the later strobes see less of out's slow tail after phi_col rises than the offset line's read at 0.8 us | up to 1 LSB lower at the offset line | `make search-compare` |
 | comparator | offset, 3 sigma | 2.1 mV (tt), 2.7 mV (ff_hot) | comparator bench |
 | total, measured | | 2.20 mV at most over 41 runs | channel bench |
 
