@@ -1,6 +1,6 @@
 CONFIG  ?= signoff/halim.toml
 CORNER  ?= tt
-BENCHES := channel droop gain settle inl noise loop startup comparator shifters trimdac
+BENCHES := channel channel_lownoise droop gain settle inl noise loop startup comparator shifters trimdac
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -12,7 +12,7 @@ CHANNEL_LIGHT := 7.2e-9 3.6e-9
 HOLD_LIGHT := 3.6e-9
 INL_LIGHT := 0 0.9e-9 1.8e-9 2.7e-9 3.6e-9 4.5e-9 5.4e-9 6.3e-9 7.2e-9
 
-.PHONY: all gds phases rtl venv channel hold-start records search-compare droop-sweep model model-records logic-bench logic-reset logic-flow plots test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
+.PHONY: all gds phases rtl venv channel hold-start lownoise-records records search-compare droop-sweep model model-records logic-bench logic-reset logic-flow plots test pytest signoff pending $(addprefix sim-,$(BENCHES)) clean
 
 all: rtl
 
@@ -87,6 +87,15 @@ plots: rtl venv gds
 hold-start: rtl venv
 	signoff sim $(CONFIG) channel --corner tt --samples 0 --at hold_start=0,3.3 --out build/signoff/hold-start
 
+# The low-noise channel at every corner over 8 fixed-seed samples; CI runs it at
+# ff_hot alone. A corner that misses a row still writes its line of the table.
+LOWNOISE_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+lownoise-records: rtl venv gds
+	signoff sim $(CONFIG) channel_lownoise --corner $(LOWNOISE_CORNERS) --samples 8 \
+	  --out build/signoff/lownoise-records \
+	  || echo "signoff sim missed a row or failed; the table below shows which"
+	$(PYTHON) scripts/lownoise_records.py build/signoff/lownoise-records --table doc/lownoise_records.md
+
 # The crossings of the corner ranges, the comparator's spread at the extreme
 # corners, the 1 ms hold and the hold node's leakage paths, each at the
 # corners the README lists. The leakage deck reads devices by name, so it runs
@@ -120,6 +129,24 @@ search-compare: rtl venv gds
 	$(PYTHON) scripts/search_compare.py $(COMPARE_CORNERS:%=build/signoff/search-compare-%) \
 	  --table doc/search_compare.md
 
+# Settling at gains 1, 2, 4 and 8 in both read modes, and the dark offset at
+# the same gains after the trim search at gain 1, at five corners without
+# mismatch. A corner whose runs fail does not stop the others, but the script
+# refuses a missing or failed run, and the target then ends non-zero.
+.PHONY: gain-records
+GAIN_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+GAIN_JOBS ?= 4
+GAIN_RECORDS := signoff sim bench/gain_records.toml
+gain-records: rtl venv gds
+	@failed=; for corner in $(GAIN_CORNERS); do \
+	  $(GAIN_RECORDS) gain_settle --corner $$corner --at gain_code=0,1,2,3 --at lownoise=0,1 \
+	    -j $(GAIN_JOBS) --out build/gain-records-$$corner/settle || failed="$$failed $$corner"; \
+	  $(GAIN_RECORDS) gain_offset gain_offset_lownoise --corner $$corner --samples 0 --at gain_code=0,1,2,3 \
+	    -j $(GAIN_JOBS) --out build/gain-records-$$corner/offset || failed="$$failed $$corner"; \
+	done; \
+	$(PYTHON) scripts/gain_records.py $(GAIN_CORNERS:%=build/gain-records-%) --table doc/gain_records.md || exit 1; \
+	if [ -n "$$failed" ]; then echo "signoff sim failed at$$failed"; exit 1; fi
+
 # The droop bench at three corners over temperature and at ff_hot over hold
 # time, with doc/droop_sweep.md and its two plots. SCHEMATIC=1 simulates the
 # pixel schematic and builds no layout. On the extracted pixel, HOLD_CAPACITOR
@@ -152,6 +179,7 @@ clean:
 # GENERATED PHASES
 phases:
 	python3 scripts/phases.py channel --light $(CHANNEL_LIGHT) -o bench/channel_phases.inc
+	python3 scripts/phases.py channel_lownoise --light $(CHANNEL_LIGHT) -o bench/channel_lownoise_phases.inc
 	python3 scripts/phases.py channel_frames --light $(CHANNEL_LIGHT) -o bench/channel_frames_phases.inc
 	python3 scripts/phases.py inl --light $(INL_LIGHT) -o bench/inl_phases.inc
 	python3 scripts/phases.py hold --light $(HOLD_LIGHT) -o bench/hold_phases.inc

@@ -73,7 +73,7 @@ xcadc out 0 cap_cmim w=25.82u l=25.82u
 xcw_out out 0 cparasitic c=0.15p
 vstrobe strobe 0 0
 xcmp vdd 0 out vmid strobe decision halim_comparator
-xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
+xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd 0 halim_trimdac
 
 .control
 set num_threads=1

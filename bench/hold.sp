@@ -39,7 +39,7 @@ xpd_rows pd_rows 0 halim_photodiode cj=3.15p  ; the column's other 126 photodiod
 
 * CHARGE AMPLIFIER AT GAIN 1, TRIM AT MID-SCALE
 xamp vdd 0 col out sum vmid phi_rst phi_col vdd vdd vdd vbn vbp vbnc vbpc halim_cdsamp
-xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
+xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd 0 halim_trimdac
 xout_wire out 0 cparasitic c=150f
 xadc out 0 cap_cmim w=25.82u l=25.82u
 

@@ -78,7 +78,7 @@ xcadc out 0 cap_cmim w=25.82u l=25.82u
 xcw_out out 0 cparasitic c=0.15p
 vstrobe strobe 0 0
 xcmp vdd 0 out vmid_q strobe decision halim_comparator
-xdac vdd 0 sum vmid_q phi_rst 0 0 0 0 0 vdd halim_trimdac
+xdac vdd 0 sum vmid_q phi_rst 0 0 0 0 0 vdd 0 halim_trimdac
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-HALIM noise estimate: .noise of each phase plus sampled kT/C, referred to the photodiode at gain 1
+HALIM noise estimate in both modes: .noise of each phase plus sampled kT/C, referred to the photodiode at gain 1
 .param vplate = 0.4
 .param vmid = 1.8
 .csparam vdd_value = {vdd}
@@ -47,7 +47,7 @@ xpd_rows pd_rows 0 halim_photodiode cj=3.15p  ; the column's other 126 photodiod
 
 * CHARGE AMPLIFIER AT GAIN 1, TRIM AT MID-SCALE
 xamp vdd 0 col out sum vmid phi_rst phi_col vdd vdd vdd vbn vbp vbnc vbpc halim_cdsamp
-xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
+xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd 0 halim_trimdac
 Lloop_dc out sum 1e9
 
 * HOLD NODE
@@ -87,6 +87,15 @@ let pd_capacitance = 1 / (2 * pi * 100e3 * mag(v(pd)))
 echo "raw follower_gain $&follower_gain"
 echo "raw pd_capacitance $&pd_capacitance"
 alter iprobe acmag = 0
+
+* REWRITE UNDER RESET
+* Low-noise mode's rewrite: as the global sample, with rst high. The reset
+* switch's noise spreads over its own wide bandwidth, and the hold node keeps
+* only what passes the follower and the sampling bandwidth.
+alter vrst dc = $&vdd_value
+op
+noise v(xpix.hold, plate) Vmid dec 20 1k 10g
+echo "raw rewrite_rms $&onoise_total"
 
 * COLUMN SAMPLE ON CIN
 * rst high, sh low, plate at the readout level, row selected, phi_col and

@@ -1,4 +1,4 @@
-Charge amplifier settling for a 1 V output step at gain 4
+Charge amplifier settling for a 1 V output step at gain 4 (gain_code selects another gain)
 
 .include ../spice/halim_column.spice
 .include lib/latch_shunt.spice
@@ -9,7 +9,11 @@ Charge amplifier settling for a 1 V output step at gain 4
 * The pixel samples a photodiode level of pd_level before the line and holds it
 * with the plate at its readout level plate_low. The plate step to plate_high in
 * the line moves the column by about 0.25 V and the output by about 1 V at gain 4.
+* At other gains the step is scaled by 4 / gain, so the output still moves by
+* about 1 V. gain_code 0 to 3 selects gains 1, 2, 4, 8 as in the channel, and
+* lownoise = 1 switches the trim DAC's coarse offset capacitor as in low-noise mode.
 .param pd_level=1.36 plate_low=0.3 plate_high=0.57 t0=0.2u
+.param gain_code=2 lownoise=0
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -35,7 +39,8 @@ rphi_rst rst_ph_in phi_rst 1k
 * level, and the plate then rises to its readout level.
 vsh sh_in 0 pwl(0 {vdd} 50n {vdd} 52n 0)
 rsh sh_in sh 1k
-vplate plate_in 0 pwl(0 0 0.1u 0 0.102u {plate_low} {t0+1u} {plate_low} {t0+1u+2n} {plate_high})
+vplate plate_in 0 pwl(0 0 0.1u 0 0.102u {plate_low} {t0+1u} {plate_low}
++ {t0+1u+2n} {plate_low + (plate_high - plate_low) * 4 / pow(2, gain_code)})
 rplate plate_in plate 1k
 vrst_pix rst_pix_in 0 0
 rrst_pix rst_pix_in rst 1k
@@ -45,12 +50,13 @@ vpd pd_in 0 {pd_level}
 rpd pd_in pd 1k
 xcpd pd 0 cparasitic c=25f
 
-* GAIN 4
-vg0 g0_in 0 {vdd}
+* GAIN SELECTS
+* gsel2 gsel1 gsel0 are 111, 011, 001, 000 for gains 1, 2, 4, 8.
+vg0 g0_in 0 {gain_code <= 2 ? vdd : 0}
 rg0 g0_in gsel0 1k
-vg1 g1_in 0 0
+vg1 g1_in 0 {gain_code <= 1 ? vdd : 0}
 rg1 g1_in gsel1 1k
-vg2 g2_in 0 0
+vg2 g2_in 0 {gain_code <= 0 ? vdd : 0}
 rg2 g2_in gsel2 1k
 
 * PIXEL, COLUMN AND CHARGE AMPLIFIER
@@ -66,12 +72,28 @@ xcadc out 0 cap_cmim w=25.82u l=25.82u
 xcw_out out 0 cparasitic c=0.15p
 vstrobe strobe 0 0
 xcmp vdd 0 out vmid strobe decision halim_comparator
-xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
+* Standard mode ties the DAC's lownoise pin to ground directly. A 0 V source
+* there moves out_after by a few tenths of a microvolt, which would change the
+* settle row's figures.
+.if (lownoise == 1)
+xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd dac_lownoise halim_trimdac
+vlownoise dac_lownoise 0 {lownoise * vdd}
+.else
+xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd 0 halim_trimdac
+.endif
 
+* With a 1 ns maximum step the low-noise run at sf_cold and gain 8 stops at
+* rs_n's fall with a time step too small on vmid, so low-noise mode takes at
+* most 0.5 ns (doc/notes/settle-lownoise-timestep.md). Standard mode keeps 1 ns.
+.csparam lownoise_flag = {lownoise}
 .control
 set num_threads=1
 save v(out) v(col) v(phi_col) v(vdd)
-tran 0.5n 3.2u 0 1n
+if lownoise_flag > 0.5
+  tran 0.5n 3.2u 0 0.5n
+else
+  tran 0.5n 3.2u 0 1n
+end
 
 * LEVELS
 let col_before = 1e30

@@ -29,7 +29,7 @@ rt3 d3 t3 1k
 rt4 d4 t4 1k
 rt5 d5 t5 1k
 
-xdut vdd vss sum vmid phi_rst t0 t1 t2 t3 t4 t5 halim_trimdac
+xdut vdd vss sum vmid phi_rst t0 t1 t2 t3 t4 t5 0 halim_trimdac
 
 .control
 set num_threads=1

@@ -64,7 +64,7 @@ rt5 d5 t5 1k
 
 * AMPLIFIER, DAC AND LOADS
 xamp vdd 0 col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc halim_cdsamp
-xdac vdd 0 sum vmid phi_rst t0 t1 t2 t3 t4 t5 halim_trimdac
+xdac vdd 0 sum vmid phi_rst t0 t1 t2 t3 t4 t5 0 halim_trimdac
 xcadc out 0 cap_cmim w=25.82u l=25.82u
 xcw_out out 0 cparasitic c=0.15p
 vstrobe strobe 0 0

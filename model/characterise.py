@@ -126,6 +126,7 @@ def pixel_runs(runner):
     pd, hold = runner.table("sample_transfer.txt")
     return {"pd_capacitance": single(values, "pd_capacitance"),
             "sample_rms": single(values, "sample_rms"),
+            "rewrite_rms": single(values, "rewrite_rms"),
             "sample_pd": pd, "sample_hold": hold}
 
 

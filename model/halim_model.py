@@ -6,6 +6,7 @@ from scipy.integrate import solve_ivp
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 GAINS = (1, 2, 4, 8)
+MODES = ("standard", "lownoise")
 
 VMID = 1.8              # reset level, OTA reference and dark output
 VPLATE = 0.4            # plate readout level; the sampling level is 0 V
@@ -63,6 +64,7 @@ class Pixel:
         self.signal = self.sample_curve(p["signal_pd"], p["signal_col"])
         self.read = self.sample_curve(p["read_hold"], p["read_col"])
         self.sample_rms = p["sample_rms"]
+        self.rewrite_rms = p["rewrite_rms"]
         self.leakage = {"boosted": max(abs(p["leak_dark_boosted"]), abs(p["leak_full_boosted"])),
                         "flat": max(abs(p["leak_dark_flat"]), abs(p["leak_full_flat"]))}
 
@@ -177,40 +179,55 @@ class Channel:
         return measured, (model_dark - model_lit) / swing
 
     # NOISE
-    def noise_terms(self, gain):
-        """Variances referred to the photodiode, V^2."""
+    def noise_terms(self, gain, mode="standard"):
+        """Variances referred to the photodiode, V^2.
+
+        Standard mode rewrites the reset level after rst falls, so the read
+        carries two hard resets and two hold samples. Low-noise mode rewrites
+        while rst is high, so one reset's kT/C and the global hold sample
+        remain, and the rewrite adds the hold node's noise in its own phase,
+        reset switch included."""
         follower = self.pixel.follower_gain()
         column = self.pixel.pmos_gain()
         amplify = self.amplifier.closed_gain(gain, self.amplifier.open_loop())
-        return {
-            "reset": 2 * BOLTZMANN * self.kelvin / self.pixel.pd_capacitance,
-            "hold": 2 * (self.pixel.sample_rms / follower) ** 2,
+        ktc = BOLTZMANN * self.kelvin / self.pixel.pd_capacitance
+        sample = (self.pixel.sample_rms / follower) ** 2
+        read = {
             "column": (self.p["column_rms"] / (follower * column)) ** 2,
             "amplifier": (self.p["amplify_rms"][gain] / (follower * column * amplify)) ** 2,
         }
+        if mode == "standard":
+            return {"reset": 2 * ktc, "hold": 2 * sample, **read}
+        if mode == "lownoise":
+            rewrite = (self.pixel.rewrite_rms / follower) ** 2
+            return {"reset": ktc, "hold": sample, "rewrite": rewrite, **read}
+        raise ValueError(f"unknown read mode {mode!r}")
 
-    def read_noise_pd(self, gain):
-        return float(np.sqrt(sum(self.noise_terms(gain).values())))
+    def read_noise_pd(self, gain, mode="standard"):
+        return float(np.sqrt(sum(self.noise_terms(gain, mode).values())))
 
-    def read_noise_electrons(self, gain):
-        return self.read_noise_pd(gain) * self.pixel.pd_capacitance / ELECTRON
+    def read_noise_electrons(self, gain, mode="standard"):
+        return self.read_noise_pd(gain, mode) * self.pixel.pd_capacitance / ELECTRON
 
     def conversion_gain(self):
         """Volts at the photodiode per electron."""
         return ELECTRON / self.pixel.pd_capacitance
 
     def full_well(self, gain):
+        """Electrons that reach full scale. Low-noise mode's dark offset (the reset
+        turn-off step) is left out, because the coarse offset capacitor cancels it
+        on the summing node, so both modes share this figure."""
         return self.pd_range(gain) * self.pixel.pd_capacitance / ELECTRON
 
-    def dynamic_range_db(self, gain):
-        return 20 * np.log10(self.full_well(gain) / self.read_noise_electrons(gain))
+    def dynamic_range_db(self, gain, mode="standard"):
+        return 20 * np.log10(self.full_well(gain) / self.read_noise_electrons(gain, mode))
 
-    def photon_transfer(self, gain, points=60):
+    def photon_transfer(self, gain, mode="standard", points=60):
         """Mean output signal and its noise against collected electrons (shot noise added)."""
         electrons = np.logspace(0, np.log10(self.full_well(gain)), points)
         signal = np.array([VMID - self.output(gain, self.pixel.photodiode(n)) for n in electrons])
         gain_per_electron = self.chain_gain(gain) * self.conversion_gain()
-        read = self.read_noise_electrons(gain) * gain_per_electron
+        read = self.read_noise_electrons(gain, mode) * gain_per_electron
         noise = np.sqrt(read ** 2 + electrons * gain_per_electron ** 2)
         return electrons, signal, noise
 
@@ -310,4 +327,12 @@ class Channel:
             figures[f"dynamic_range_{gain}_db"] = self.dynamic_range_db(gain)
         for name, variance in self.noise_terms(1).items():
             figures[f"noise_{name}_uv"] = np.sqrt(variance) * 1e6
+
+        # LOW-NOISE MODE
+        for gain in GAINS:
+            figures[f"read_noise_lownoise_{gain}_e"] = self.read_noise_electrons(gain, "lownoise")
+            figures[f"read_noise_lownoise_{gain}_uv"] = self.read_noise_pd(gain, "lownoise") * 1e6
+            figures[f"dynamic_range_lownoise_{gain}_db"] = self.dynamic_range_db(gain, "lownoise")
+        for name, variance in self.noise_terms(1, "lownoise").items():
+            figures[f"noise_lownoise_{name}_uv"] = np.sqrt(variance) * 1e6
         return figures

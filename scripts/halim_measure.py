@@ -125,10 +125,14 @@ BOLTZMANN = 1.380649e-23
 
 
 def noise_figures(samples):
-    """Photodiode-referred noise: two hard resets plus the three sampled phases."""
+    """Photodiode-referred noise in both modes. Standard mode has two hard
+    resets and two hold samples. Low-noise mode samples the rewrite under reset,
+    so one reset's kT/C remains and the rewrite adds what the hold node keeps
+    of the reset switch's noise, the rewrite_rms of its own phase."""
     temp_c, capacitance = need(samples, "temp_c", "pd_capacitance")
     follower, column, amplify = need(samples, "follower_gain", "column_gain", "amplify_gain")
     sample_rms, column_rms, amplify_rms = need(samples, "sample_rms", "column_rms", "amplify_rms")
+    (rewrite_rms,) = need(samples, "rewrite_rms")
     if not 5e-15 < capacitance < 500e-15:
         raise MeasureError(f"photodiode capacitance {capacitance:.3g} F is not credible")
     for name, gain in (("follower", follower), ("column", column), ("amplify", amplify)):
@@ -137,15 +141,21 @@ def noise_figures(samples):
     kelvin = temp_c + 273.15
     if kelvin <= 0:
         raise MeasureError("temperature below absolute zero")
-    variances = {
-        "reset": 2 * BOLTZMANN * kelvin / capacitance,
-        "hold": 2 * (sample_rms / follower) ** 2,
+    reset = BOLTZMANN * kelvin / capacitance
+    read = {
         "column": (column_rms / (follower * column)) ** 2,
         "amplifier": (amplify_rms / (follower * amplify)) ** 2,
     }
-    figures = {"pd_rms_mv": math.sqrt(sum(variances.values())) * 1e3}
-    for name, variance in variances.items():
-        figures[f"{name}_uv"] = math.sqrt(variance) * 1e6
+    modes = {
+        "": {"reset": 2 * reset, "hold": 2 * (sample_rms / follower) ** 2, **read},
+        "lownoise_": {"reset": reset, "hold": (sample_rms / follower) ** 2,
+                      "rewrite": (rewrite_rms / follower) ** 2, **read},
+    }
+    figures = {}
+    for prefix, variances in modes.items():
+        figures[f"{prefix}pd_rms_mv"] = math.sqrt(sum(variances.values())) * 1e3
+        for name, variance in variances.items():
+            figures[f"{prefix}{name}_uv"] = math.sqrt(variance) * 1e6
     return figures
 
 

@@ -83,8 +83,9 @@ class Phase:
 
 
 class Timeline:
-    def __init__(self, rows):
+    def __init__(self, rows, lownoise=None):
         self.rows = rows
+        self.lownoise = bool(lownoise)
         self.phases = {}
         for row in range(rows):
             self.add(f"rst{row}", "{vdd}")
@@ -102,7 +103,12 @@ class Timeline:
         self.add("strobe", 0)
         self.add("clk", 0)
         self.add("rst_n", "{vddl}")
+        # Only the channel has a mode pin
+        if lownoise is not None:
+            self.add("mode", "{vddl}" if lownoise else 0)
         self.marks = []
+        self.frames = []
+        self.lines = []
 
     def add(self, name, level, kind="v"):
         self.phases[name] = Phase(name, level, kind)
@@ -112,6 +118,11 @@ class Timeline:
 
     def mark(self, name, time_us):
         self.marks.append((name, time_us))
+
+    def set_mode(self, time_us, lownoise):
+        """Mode change between lines, seen by the logic and the coarse offset."""
+        self["mode"].set(time_us, "{vddl}" if lownoise else 0)
+        self.lownoise = lownoise
 
     def frame(self, label, start, currents, exposure=EXPOSURE):
         """Global reset, exposure and sample of every row."""
@@ -139,18 +150,23 @@ class Timeline:
         self.mark(f"{label}_exposure_start", start + FRAME_LIGHT_ON - 0.05)
         self.mark(f"{label}_exposure_end", sample - 0.05)
         self.mark(f"{label}_sample_end", sample + SAMPLE_LENGTH)
-        return start + FRAME_LENGTH - EXPOSURE + exposure
+        end = start + FRAME_LENGTH - EXPOSURE + exposure
+        self.frames.append({"label": label, "start": start, "sample_end": sample + SAMPLE_LENGTH,
+                            "end": end, "dark": not any(currents), "lownoise": self.lownoise})
+        return end
 
     def line(self, label, start, row, clocked=False, decisions=0):
         """One double-sampled read of a row, rewriting its reset level. A line
-        with decisions strobes and clocks that many times while out holds."""
+        with decisions strobes and clocks that many times while out holds. In
+        low-noise mode the rewrite samples the photodiode with rst still high."""
         select = self[f"rs{row}_n"]
         select.set(start, 0)
         self["phi_col"].set(start + LINE_PHI_COL_HIGH_SIGNAL, "{vdd}")
         self["phi_rst"].set(start + LINE_PHI_RST_LOW, 0)
         self["phi_col"].set(start + LINE_PHI_COL_LOW, 0)
         self[f"plate{row}"].set(start + LINE_PLATE_DOWN, 0)
-        self[f"rst{row}"].set(start + LINE_RST_LOW, 0)
+        if not self.lownoise:
+            self[f"rst{row}"].set(start + LINE_RST_LOW, 0)
         self[f"sh{row}"].set(start + LINE_SH_HIGH, "{vdd}")
         select.set(start + LINE_DESELECT, "{vdd}")
         self[f"sh{row}"].set(start + LINE_SH_LOW, 0)
@@ -187,6 +203,8 @@ class Timeline:
         self.mark(f"{label}_reset", start + LINE_PHI_COL_HIGH - 0.05)
         self.mark(f"{label}_output", start + extra + LINE_STROBE_HIGH - 0.05)
         self.mark(f"{label}_end", start + extra + LINE)
+        self.lines.append({"label": label, "start": start, "end": start + extra + LINE, "row": row,
+                           "decisions": decisions, "lownoise": self.lownoise})
         return start + extra + LINE
 
     def spice(self, header):
@@ -210,6 +228,14 @@ def power_up(timeline):
     return timeline.line("discard1", time, 1)
 
 
+def search(timeline, time, label="search"):
+    """The six decisions on the first line of one fresh dark frame, both read in
+    the timeline's present mode. A mode's search needs a frame in its own mode,
+    because a re-read in low-noise mode carries no reset turn-off step."""
+    time = timeline.frame(label, time, [0] * timeline.rows, exposure=TRIM_EXPOSURE)
+    return timeline.line(label, time, 0, decisions=6)
+
+
 def readout(timeline, time, light):
     """A fresh dark frame for the offset and a lit two-pixel frame."""
     time = timeline.frame("fresh", time, [0, 0])
@@ -219,21 +245,26 @@ def readout(timeline, time, light):
     return timeline.line("read1", time, 1)
 
 
-def channel(light):
+def channel(light, lownoise=False):
     """Power-up, the trim search in the first line of one fresh dark frame, and
     the readout. That line sees what a frame's first read sees, and its first
     decision, at the starting code, gives the untrimmed offset."""
-    timeline = Timeline(rows=2)
+    timeline = Timeline(rows=2, lownoise=lownoise)
     time = power_up(timeline)
-    time = timeline.frame("search", time, [0, 0], exposure=TRIM_EXPOSURE)
-    time = timeline.line("search", time, 0, decisions=6)
+    time = search(timeline, time)
     return timeline, readout(timeline, time, light)
+
+
+def channel_lownoise(light):
+    """The channel in low-noise mode from reset: its search, on the first line
+    of a fresh dark frame read in low-noise timing, finds the low-noise code."""
+    return channel(light, lownoise=True)
 
 
 def channel_frames(light):
     """The same channel with each decision on the first line of its own fresh
     dark frame, for comparison with the one-line search."""
-    timeline = Timeline(rows=2)
+    timeline = Timeline(rows=2, lownoise=False)
     time = power_up(timeline)
     for decision in range(1, 7):
         time = timeline.frame(f"dark{decision}", time, [0, 0], exposure=TRIM_EXPOSURE)
@@ -289,15 +320,16 @@ def model(light):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("scenario", choices=("channel", "channel_frames", "inl", "hold", "model"))
+    parser.add_argument("scenario", choices=("channel", "channel_lownoise", "channel_frames", "inl", "hold",
+                                             "model"))
     parser.add_argument("--light", type=float, nargs="+", default=[],
                         help="photocurrent of each row in A")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     if not args.light and args.scenario != "model":
         parser.error(f"{args.scenario} needs --light")
-    scenario = {"channel": channel, "channel_frames": channel_frames, "inl": inl, "hold": hold,
-                "model": model}[args.scenario]
+    scenario = {"channel": channel, "channel_lownoise": channel_lownoise, "channel_frames": channel_frames,
+                "inl": inl, "hold": hold, "model": model}[args.scenario]
     timeline, stop = scenario(args.light)
     header = (f"Generated by scripts/phases.py {args.scenario} --light "
               + " ".join(f"{current:g}" for current in args.light)

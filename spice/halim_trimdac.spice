@@ -1,4 +1,4 @@
-.subckt halim_trimdac vdd vss sum vmid phi_rst t0 t1 t2 t3 t4 t5
+.subckt halim_trimdac vdd vss sum vmid phi_rst t0 t1 t2 t3 t4 t5 lownoise
 
 * RESET TIMING
 xpbn pb phi_rst vss vss sg13_hv_nmos w=0.5u l=0.5u
@@ -20,7 +20,7 @@ xmrp mid pb vmid vdd sg13_hv_pmos w=0.5u l=0.5u
 xrsn rise rd vss vss sg13_hv_nmos w=2u l=0.5u                  $ drives up to 148 fF in a few ns
 xrmn rise rdb vmid vss sg13_hv_nmos w=2u l=0.5u
 xrmp rise rd vmid vdd sg13_hv_pmos w=4u l=0.5u
-xfsn fall rdb vss vss sg13_hv_nmos w=2u l=0.5u                  $ the centring capacitor alone
+xfsn fall rdb vss vss sg13_hv_nmos w=2u l=0.5u                  $ the centring and coarse capacitors, 180 fF
 xfmn fall rd vmid vss sg13_hv_nmos w=2u l=0.5u
 xfmp fall rdb vmid vdd sg13_hv_pmos w=4u l=0.5u
 
@@ -57,6 +57,14 @@ xi5p tb5 t5 vdd vdd sg13_hv_pmos w=1u l=0.5u
 xr5n bot5 t5 rise vss sg13_hv_nmos w=0.5u l=0.5u
 xr5p bot5 tb5 rise vdd sg13_hv_pmos w=1u l=0.5u
 xz5n bot5 tb5 vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* COARSE OFFSET SWITCH
+* In low-noise mode the plate follows fall, from vmid in reset to vss at the release.
+xiln lownoise_n lownoise vss vss sg13_hv_nmos w=0.5u l=0.5u
+xilp lownoise_n lownoise vdd vdd sg13_hv_pmos w=1u l=0.5u
+xcfn coarse lownoise fall vss sg13_hv_nmos w=1u l=0.5u            $ 104 fF, twice a bit switch
+xcfp coarse lownoise_n fall vdd sg13_hv_pmos w=2u l=0.5u
+xczn coarse lownoise_n vss vss sg13_hv_nmos w=1u l=0.5u
 
 * BINARY ARRAY
 * Units are repeated instances so that the ratios hold in layout and under mismatch.
@@ -308,4 +316,12 @@ xs139 sum mid cap_cmim w=1.2u l=1.2u
 xwmid mid vss cparasitic c=25f                                 $ 235 units on the series node
 xwsum sum vss cparasitic c=5f
 
+* COARSE OFFSET CAPACITOR
+* The low-noise rewrite carries no reset turn-off step, so its dark output sits
+* 73 to 112 mV below vmid at code 32 (extracted pixel, five corners). Four
+* units on sum lift out by about 92 mV, and the fine code stays near mid-range.
+xk0 sum coarse cap_cmim w=4.1u l=4.1u                      $ 25.9 fF
+xk1 sum coarse cap_cmim w=4.1u l=4.1u
+xk2 sum coarse cap_cmim w=4.1u l=4.1u
+xk3 sum coarse cap_cmim w=4.1u l=4.1u
 .ends halim_trimdac

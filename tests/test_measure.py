@@ -174,7 +174,7 @@ def test_main_prints_figures(tmp_path, capsys):
 def noise_samples(**changes):
     samples = {"temp_c": 70.0, "pd_capacitance": 25e-15, "follower_gain": 0.8,
                "column_gain": 0.9, "amplify_gain": 0.9,
-               "sample_rms": 0.0, "column_rms": 0.0, "amplify_rms": 0.0}
+               "sample_rms": 0.0, "column_rms": 0.0, "amplify_rms": 0.0, "rewrite_rms": 0.0}
     samples.update(changes)
     return samples
 
@@ -182,6 +182,21 @@ def noise_samples(**changes):
 def test_noise_two_hard_resets_of_25_ff_at_70_c():
     figures = measure.noise_figures(noise_samples())
     assert figures["pd_rms_mv"] == pytest.approx(0.6156, abs=2e-4)
+
+
+def test_noise_low_noise_mode_keeps_one_hard_reset():
+    figures = measure.noise_figures(noise_samples())
+    assert figures["lownoise_pd_rms_mv"] == pytest.approx(0.6156 / math.sqrt(2), abs=2e-4)
+    assert figures["lownoise_rewrite_uv"] == 0.0
+
+
+def test_noise_rewrite_under_reset_counts_in_low_noise_mode_alone():
+    cold = -273.15 + 1e-9
+    figures = measure.noise_figures(noise_samples(temp_c=cold, rewrite_rms=40e-6, sample_rms=80e-6))
+    assert figures["lownoise_rewrite_uv"] == pytest.approx(50.0)
+    assert figures["lownoise_hold_uv"] == pytest.approx(100.0)
+    assert figures["lownoise_pd_rms_mv"] == pytest.approx(math.hypot(0.05, 0.1))
+    assert figures["pd_rms_mv"] == pytest.approx(math.sqrt(2) * 0.1)
 
 
 def test_noise_phases_are_referred_through_their_gains():
@@ -204,9 +219,10 @@ def test_noise_refuses_implausible_inputs(changes):
         measure.noise_figures(noise_samples(**changes))
 
 
-def test_noise_refuses_missing_phase():
+@pytest.mark.parametrize("phase", ["column_rms", "rewrite_rms"])
+def test_noise_refuses_missing_phase(phase):
     samples = noise_samples()
-    del samples["column_rms"]
+    del samples[phase]
     with pytest.raises(measure.MeasureError):
         measure.noise_figures(samples)
 

@@ -32,7 +32,7 @@ def parameters(cin=2e-12, cf=0.5e-12, cs=0.5e-12, open_loop=1e4, pixel_gain=0.9)
         "sample_pd": pd, "sample_hold": pd - 0.7,
         "signal_pd": pd, "signal_col": pixel_gain * pd + 0.5,
         "read_hold": pd, "read_col": pd + 0.9,
-        "sample_rms": 100e-6, "column_rms": 80e-6,
+        "sample_rms": 100e-6, "rewrite_rms": 60e-6, "column_rms": 80e-6,
         "amplify_rms": {gain: 100e-6 * gain for gain in halim_model.GAINS},
         "leak_dark_boosted": 2e-15, "leak_full_boosted": -3e-15,
         "leak_dark_flat": 10e-15, "leak_full_flat": 4e-15,
@@ -83,6 +83,33 @@ def test_tables_read_complex_columns_and_refuse_bad_files(tmp_path):
     (tmp_path / "garbled.txt").write_text("1 2\nthree 4\n")
     with pytest.raises(characterise.SimulationError):
         characterise.read_table(str(tmp_path / "garbled.txt"))
+
+
+class DeckOutput:
+    """Stands in for Runner with fixed printed lines and tables."""
+
+    def __init__(self, text):
+        self.text = text
+
+    def run(self, name, params=None, comparator=False):
+        return characterise.parse_raw(self.text)
+
+    def table(self, filename, complex_values=False):
+        pd = np.linspace(0.8, 1.9, 12)
+        return pd, pd - 0.7
+
+
+def test_pixel_run_reads_both_sampled_noises():
+    text = "raw pd_capacitance 2.8e-14\nraw sample_rms 9.3e-05\nraw rewrite_rms 9.6e-05\n"
+    pixel = characterise.pixel_runs(DeckOutput(text))
+    assert pixel["sample_rms"] == pytest.approx(9.3e-5)
+    assert pixel["rewrite_rms"] == pytest.approx(9.6e-5)
+
+
+def test_pixel_run_without_the_rewrite_noise_fails():
+    text = "raw pd_capacitance 2.8e-14\nraw sample_rms 9.3e-05\n"
+    with pytest.raises(characterise.SimulationError, match="rewrite_rms"):
+        characterise.pixel_runs(DeckOutput(text))
 
 
 def test_saved_parameters_read_back(tmp_path):
@@ -185,6 +212,84 @@ def test_reset_noise_and_electrons():
     assert channel.conversion_gain() == pytest.approx(1.602176634e-19 / 25e-15)
     electrons = channel.read_noise_electrons(1)
     assert electrons == pytest.approx(channel.read_noise_pd(1) * 25e-15 / 1.602176634e-19)
+
+
+def test_low_noise_mode_keeps_one_reset_and_one_hold_sample():
+    channel = Channel(parameters(), 70.0)
+    standard = channel.noise_terms(1)
+    lownoise = channel.noise_terms(1, "lownoise")
+    ktc = 1.380649e-23 * KELVIN_70C / 25e-15
+    assert lownoise["reset"] == pytest.approx(ktc, rel=1e-12)
+    assert math.sqrt(lownoise["reset"]) == pytest.approx(math.sqrt(standard["reset"]) / math.sqrt(2), rel=1e-12)
+    # the sample curve has unity slope, so the hold terms are the printed rms values
+    assert standard["hold"] == pytest.approx(2 * 100e-6 ** 2, rel=1e-9)
+    assert lownoise["hold"] == pytest.approx(100e-6 ** 2, rel=1e-9)
+    assert lownoise["column"] == standard["column"]
+    assert lownoise["amplifier"] == standard["amplifier"]
+
+
+def test_rewrite_noise_enters_low_noise_mode_only():
+    p = parameters()
+    p["sample_hold"] = 0.8 * p["sample_pd"] - 0.3
+    channel = Channel(p, 70.0)
+    assert set(channel.noise_terms(1)) == {"reset", "hold", "column", "amplifier"}
+    lownoise = channel.noise_terms(1, "lownoise")
+    assert lownoise["rewrite"] == pytest.approx((60e-6 / 0.8) ** 2, rel=1e-9)
+    assert lownoise["hold"] == pytest.approx((100e-6 / 0.8) ** 2, rel=1e-9)
+    louder = Channel(dict(p, rewrite_rms=120e-6), 70.0)
+    assert louder.read_noise_pd(1) == channel.read_noise_pd(1)
+    expected = channel.read_noise_pd(1, "lownoise") ** 2 + (120e-6 ** 2 - 60e-6 ** 2) / 0.8 ** 2
+    assert louder.read_noise_pd(1, "lownoise") ** 2 == pytest.approx(expected, rel=1e-9)
+
+
+def test_low_noise_read_noise_is_below_standard_with_a_quiet_rewrite():
+    p = parameters()
+    channel = Channel(p, 70.0)
+    ktc = 1.380649e-23 * KELVIN_70C / 25e-15
+    for gain in halim_model.GAINS:
+        standard = channel.read_noise_pd(gain)
+        lownoise = channel.read_noise_pd(gain, "lownoise")
+        assert lownoise ** 2 == pytest.approx(standard ** 2 - ktc - 100e-6 ** 2 + 60e-6 ** 2, rel=1e-9)
+        assert lownoise < standard
+        gained = channel.dynamic_range_db(gain, "lownoise") - channel.dynamic_range_db(gain)
+        assert gained == pytest.approx(20 * math.log10(standard / lownoise))
+    # a rewrite louder than the reset and hold sample it saves puts low-noise mode above
+    loud = Channel(dict(p, rewrite_rms=math.sqrt(ktc + 100e-6 ** 2) * 1.1), 70.0)
+    assert loud.read_noise_pd(1, "lownoise") > loud.read_noise_pd(1)
+
+
+def test_unknown_read_mode_and_missing_rewrite_noise_raise():
+    channel = Channel(parameters(), 70.0)
+    with pytest.raises(ValueError):
+        channel.noise_terms(1, "low-noise")
+    p = parameters()
+    del p["rewrite_rms"]
+    with pytest.raises(KeyError):
+        Channel(p, 70.0)
+
+
+def test_photon_transfer_floor_follows_the_read_mode():
+    channel = Channel(parameters(open_loop=1e9), 70.0)
+    _, signal, standard = channel.photon_transfer(4)
+    _, same_signal, lownoise = channel.photon_transfer(4, "lownoise")
+    assert np.array_equal(signal, same_signal)
+    per_electron = channel.chain_gain(4) * channel.conversion_gain()
+    floor = math.hypot(channel.read_noise_electrons(4, "lownoise") * per_electron, per_electron)
+    assert lownoise[0] == pytest.approx(floor)
+    assert np.all(lownoise < standard)
+
+
+def test_figures_keep_standard_names_and_add_low_noise_ones():
+    channel = Channel(parameters(), 70.0)
+    figures = channel.figures()
+    assert figures["read_noise_1_e"] == pytest.approx(channel.read_noise_electrons(1))
+    assert figures["noise_reset_uv"] == pytest.approx(math.sqrt(2) * figures["noise_lownoise_reset_uv"])
+    assert "noise_rewrite_uv" not in figures
+    assert figures["noise_lownoise_rewrite_uv"] == pytest.approx(60.0)
+    for gain in halim_model.GAINS:
+        assert figures[f"read_noise_lownoise_{gain}_uv"] == pytest.approx(
+            channel.read_noise_pd(gain, "lownoise") * 1e6)
+        assert figures[f"dynamic_range_lownoise_{gain}_db"] > figures[f"dynamic_range_{gain}_db"]
 
 
 def test_full_well_is_set_by_the_output_at_high_gain():

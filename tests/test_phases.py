@@ -19,6 +19,7 @@ def make_variable(name):
 
 
 @pytest.mark.parametrize("scenario, variable", [("channel", "CHANNEL_LIGHT"),
+                                                ("channel_lownoise", "CHANNEL_LIGHT"),
                                                 ("channel_frames", "CHANNEL_LIGHT"),
                                                 ("inl", "INL_LIGHT"), ("hold", "HOLD_LIGHT")])
 def test_committed_phases_match_generator(tmp_path, scenario, variable):
@@ -196,3 +197,83 @@ def test_hold_scenario_rereads_each_row_before_the_long_wait():
     assert marks["held_dark_start"] - marks["lit_sample_end"] >= 1000.0
     for label in ("first_dark", "reread_dark", "held_dark"):
         assert marks[f"{label}_start"] < marks[f"{label}_reselect"] < marks[f"{label}_reset"]
+
+
+# LOW-NOISE MODE
+
+def fresh_frame_checks(timeline):
+    """For every decision taken in low-noise mode: the line is the first line of
+    a dark frame, nothing is read in between, the mode pin stays low-noise from
+    that frame's start to the line's end, and the line's rst never falls."""
+    mode = timeline["mode"].points
+    checked = 0
+    for line in timeline.lines:
+        if not line["decisions"] or not line["lownoise"]:
+            continue
+        frame = max((frame for frame in timeline.frames if frame["end"] <= line["start"]),
+                    key=lambda frame: frame["end"])
+        assert frame["dark"] and frame["lownoise"], f"{line['label']}: not a dark low-noise frame"
+        assert 0 < line["start"] - frame["sample_end"] < 1.0
+        between = [other for other in timeline.lines
+                   if frame["sample_end"] < other["start"] < line["start"]]
+        assert not between, f"{line['label']}: {between[0]['label']} reads the frame first"
+        start, end = frame["start"] * 1e-6, line["end"] * 1e-6
+        assert level_at(mode, start) == "{vddl}"
+        assert not [time for time, _ in mode if start < time < end], f"{line['label']}: mode changes"
+        falls = edges(timeline[f"rst{line['row']}"].points, "{vdd}", 0)
+        assert not [time for time in falls if line["start"] * 1e-6 < time < end]
+        checked += 1
+    return checked
+
+
+def test_low_noise_power_up_searches_on_a_fresh_low_noise_frame():
+    timeline, _ = phases.channel_lownoise([8e-9, 4e-9])
+    assert fresh_frame_checks(timeline) == 1
+    assert all(line["lownoise"] for line in timeline.lines)
+
+
+def test_low_noise_search_after_a_mode_change_reads_its_own_frame():
+    timeline = phases.Timeline(rows=2, lownoise=False)
+    time = phases.power_up(timeline)
+    time = phases.search(timeline, time)
+    timeline.set_mode(time, True)
+    time = phases.search(timeline, time + 0.1, label="search_lownoise")
+    assert fresh_frame_checks(timeline) == 1
+
+
+def test_fresh_frame_check_refuses_a_low_noise_search_on_a_standard_frame():
+    timeline = phases.Timeline(rows=2, lownoise=False)
+    time = phases.power_up(timeline)
+    time = timeline.frame("search", time, [0, 0], exposure=phases.TRIM_EXPOSURE)
+    timeline.set_mode(time, True)
+    timeline.line("search", time, 0, decisions=6)
+    with pytest.raises(AssertionError):
+        fresh_frame_checks(timeline)
+
+
+def test_fresh_frame_check_refuses_a_search_on_a_reread():
+    timeline = phases.Timeline(rows=2, lownoise=True)
+    time = phases.power_up(timeline)
+    time = timeline.frame("search", time, [0, 0], exposure=phases.TRIM_EXPOSURE)
+    time = timeline.line("first", time, 0)
+    timeline.line("search", time, 0, decisions=6)
+    with pytest.raises(AssertionError):
+        fresh_frame_checks(timeline)
+
+
+def test_low_noise_rewrite_samples_with_rst_high():
+    timeline, _ = phases.channel_lownoise([8e-9, 4e-9])
+    for row in (0, 1):
+        falls = edges(timeline[f"rst{row}"].points, "{vdd}", 0)
+        assert len(falls) == 4  # the four frames and no line
+        for line in (line for line in timeline.lines if line["row"] == row):
+            rewrite = [time for time in edges(timeline[f"sh{row}"].points, 0, "{vdd}")
+                       if line["start"] * 1e-6 < time < line["end"] * 1e-6]
+            assert len(rewrite) == 1
+            assert level_at(timeline[f"rst{row}"].points, rewrite[0]) == "{vdd}"
+
+
+def test_standard_channel_holds_the_mode_pin_at_standard():
+    timeline, _ = phases.channel([8e-9, 4e-9])
+    assert timeline["mode"].points == [(0.0, 0)]
+    assert not any(line["lownoise"] for line in timeline.lines)

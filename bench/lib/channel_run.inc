@@ -35,7 +35,7 @@ xpd_rows pd_rows 0 halim_photodiode cj=3.15p  ; the column's other 126 photodiod
 
 * CHANNEL AND ITS LOAD
 xchannel vdd vddl 0 vmid pd0 pd1 rst0 rst1 sh0 sh1 plate0 plate1 rs0_n rs1_n
-+ phi_rst phi_col strobe cmp trim0 trim1 trim2 trim3 trim4 trim5 gsel0 gsel1 gsel2 out pd_rows rst_rows sh_rows halim_channel
++ phi_rst phi_col strobe cmp trim0 trim1 trim2 trim3 trim4 trim5 gsel0 gsel1 gsel2 mode out pd_rows rst_rows sh_rows halim_channel
 xadc out 0 cap_cmim w=25.82u l=25.82u
 
 * COLUMN SOURCE REPLICA
@@ -50,15 +50,18 @@ Bcolrep_drain colrep_drain 0 V=v(xchannel.col)
 xcolrep colrep_drain colrep_gate colrep_vdd colrep_vdd sg13_hv_pmos w=48u l=2u ng=6
 
 * TRIM LOGIC
-Vgain1 gain1_drive 0 0
-Vgain0 gain0_drive 0 0
+* The readout reads at gain_code (0 to 3 for gains 1, 2, 4, 8) once the search,
+* which always runs at gain 1, is done.
+.param gain_code = 0
+Vgain1 gain1_drive 0 {gain_code >= 2 ? vddl : 0}
+Vgain0 gain0_drive 0 {(gain_code == 1 || gain_code == 3) ? vddl : 0}
 * One threshold: with two, a rising clock passes through unknown, and Icarus
 * counts 0->x and x->1 as two rising edges of the trim logic.
 .model to_logic adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=1e-10 fall_delay=1e-10
 .model to_analog dac_bridge out_low=0 out_high={vddl} t_rise=2e-9 t_fall=2e-9
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/halim_ctrl.vvp"]
-abridge_in [clk rst_n cmp gain1_drive gain0_drive] [d_clk d_rst_n d_cmp d_gain1 d_gain0] to_logic
-actrl [d_clk d_rst_n d_cmp d_gain1 d_gain0] [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_gsel2 d_gsel1 d_gsel0 d_done] ctrl
+abridge_in [clk rst_n cmp mode gain1_drive gain0_drive] [d_clk d_rst_n d_cmp d_mode d_gain1 d_gain0] to_logic
+actrl [d_clk d_rst_n d_cmp d_mode d_gain1 d_gain0] [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_gsel2 d_gsel1 d_gsel0 d_done] ctrl
 abridge_out [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_gsel2 d_gsel1 d_gsel0 d_done]
 + [trim5_drive trim4_drive trim3_drive trim2_drive trim1_drive trim0_drive gsel2_drive gsel1_drive gsel0_drive done] to_analog
 Rtrim5 trim5_drive trim5 1k

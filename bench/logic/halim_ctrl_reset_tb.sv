@@ -7,6 +7,7 @@ module halim_ctrl_reset_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       cmp = 1'b0;
+    logic       mode = 1'b0;
     logic [1:0] gain = 2'b10;
     logic [5:0] trim;
     logic [2:0] gsel;
@@ -16,6 +17,7 @@ module halim_ctrl_reset_tb;
         .clk   (clk),
         .rst_n (rst_n),
         .cmp   (cmp),
+        .mode  (mode),
         .gain  (gain),
         .trim  (trim),
         .gsel  (gsel),
@@ -42,6 +44,15 @@ module halim_ctrl_reset_tb;
         unknown_outputs = unknown_outputs + count;
     endtask
 
+    // The outputs are read with mode at either level, and mode is put back.
+    task automatic sample_modes(input string when);
+        sample($sformatf("%s, mode %b", when, mode));
+        mode = !mode;
+        #1 sample($sformatf("%s, mode %b", when, mode));
+        mode = !mode;
+        #1;
+    endtask
+
     initial begin
         // STARTING STATE
         // The registers have no initial values. If they were already known
@@ -57,17 +68,20 @@ module halim_ctrl_reset_tb;
         // rst_n starts high so that the reset arrives as a falling edge, as
         // in the channel bench.
         rst_n = 1'b0;
-        #(HALF_NS) sample("while reset is held");
+        #(HALF_NS) sample_modes("while reset is held");
         #(4 * HALF_NS) rst_n = 1'b1;
-        #(HALF_NS) sample("after reset, before the first clock");
+        #(HALF_NS) sample_modes("after reset, before the first clock");
 
         // LINES
+        // Mode changes between lines 3 and 4 and between lines 7 and 8, so
+        // both modes take edges.
         for (cycle = 1; cycle <= CLOCKS; cycle = cycle + 1) begin
             cmp = cycle[0];
+            mode = cycle[2];
             gain = cycle[1:0];
             #(HALF_NS) clk = 1'b1;
             #(HALF_NS) clk = 1'b0;
-            sample($sformatf("after clock %0d", cycle));
+            sample_modes($sformatf("after clock %0d", cycle));
         end
 
         $display("unknown_outputs = %0d", unknown_outputs);

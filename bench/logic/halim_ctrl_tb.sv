@@ -7,6 +7,7 @@ module halim_ctrl_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       cmp = 1'b0;
+    logic       mode = 1'b0;
     logic [1:0] gain = 2'b00;
     logic [5:0] trim;
     logic [2:0] gsel;
@@ -16,6 +17,7 @@ module halim_ctrl_tb;
         .clk   (clk),
         .rst_n (rst_n),
         .cmp   (cmp),
+        .mode  (mode),
         .gain  (gain),
         .trim  (trim),
         .gsel  (gsel),
@@ -27,33 +29,37 @@ module halim_ctrl_tb;
     // set trim bit: its bottom plate rises from vss to vmid, at the release or
     // whenever the bit is set later, so a code change in line weighs what it
     // weighs at the release. The centring capacitor puts the DAC's zero on
-    // code 32.
+    // code 32. Only the untrimmed charge differs between the two modes.
     localparam real CF_PF   = 2.0;     // feedback capacitor at gain 1
     localparam real HALF_NS = 50.0;
 
-    real  offset_fc;                   // untrimmed charge at the summing node
+    real  offset_fc [0:1];             // untrimmed charge at the summing node, per mode
     real  lsb_fc;                      // DAC charge per code
     real  comparator_mv;               // comparator threshold above vmid
     logic rail_cmp;                    // what the unwritten hold node gives
 
-    function automatic real output_mv(input integer code);  // out - vmid
-        output_mv = -(offset_fc + ($itor(code) - 32.0) * lsb_fc) / CF_PF;
+    function automatic real output_mv(input logic read_mode, input integer code);  // out - vmid
+        output_mv = -(offset_fc[read_mode] + ($itor(code) - 32.0) * lsb_fc) / CF_PF;
     endfunction
 
     function automatic logic above_threshold(input integer code);
-        above_threshold = output_mv(code) > comparator_mv;
+        above_threshold = output_mv(mode, code) > comparator_mv;
     endfunction
 
     // A search that keeps a bit while out stays above the threshold ends on
     // the highest code that still leaves out above it, so the trimmed output
     // sits 0 to 1 LSB above the comparator's threshold. That code is taken as
     // the best one, found here over all 64 codes.
-    function automatic integer best_code();
+    function automatic integer best_code_of(input logic read_mode);
         integer code;
-        best_code = 0;
+        best_code_of = 0;
         for (code = 1; code < 64; code = code + 1)
-            if (above_threshold(code))
-                best_code = code;
+            if (output_mv(read_mode, code) > comparator_mv)
+                best_code_of = code;
+    endfunction
+
+    function automatic integer best_code();
+        best_code = best_code_of(mode);
     endfunction
 
     // Bin of a code, from 0 at its lower edge to 1 at its upper edge. Within
@@ -82,10 +88,24 @@ module halim_ctrl_tb;
         end
     endtask
 
-    // A done that falls outside a reset is caught whenever it happens.
+    // A done that falls outside a reset or a mode change is caught whenever
+    // it happens.
+    realtime mode_changed_ns = -1.0;
+
     always @(negedge done)
-        if (rst_n === 1'b1)
-            check(1'b0, "done fell without a reset");
+        if (rst_n === 1'b1 && $realtime != mode_changed_ns)
+            check(1'b0, "done fell without a reset or a mode change");
+
+    // With the two modes' codes apart, no trial of one search lands on the
+    // other mode's code, so trim must never show it while the modes are
+    // watched. It is read at the edge, as the comparator decides on it.
+    logic watch_modes = 1'b0;
+
+    always @(posedge clk)
+        if (watch_modes && rst_n === 1'b1)
+            check(trim !== best_code_of(!mode),
+                  $sformatf("trim %b in mode %b at a clock edge is the code of mode %b",
+                            trim, mode, !mode));
 
     // STIMULUS
     // The clock and every input stay at 0 or 1, because an unknown phase on
@@ -94,6 +114,12 @@ module halim_ctrl_tb;
         cmp = decision;
         #(HALF_NS) clk = 1'b1;
         #(HALF_NS) clk = 1'b0;
+    endtask
+
+    task automatic set_mode(input logic read_mode);
+        mode_changed_ns = $realtime;
+        mode = read_mode;
+        #1;
     endtask
 
     task automatic check_forced_gain(input string when);
@@ -113,6 +139,26 @@ module halim_ctrl_tb;
               $sformatf("gsel %b with gain %b %s, expected 111", gsel, gain, when));
     endtask
 
+    task automatic check_found(input logic [5:0] code, input string when);
+        check(trim === code, $sformatf("trim %b %s, expected %b", trim, when, code));
+        check(done === 1'b1, $sformatf("done %b %s, expected 1", done, when));
+        check(gsel === gain_select(gain),
+              $sformatf("gsel %b with gain %b %s, expected %b",
+                        gsel, gain, when, gain_select(gain)));
+    endtask
+
+    // Lines after a search, with the decision alternating
+    task automatic hold_lines(input integer lines, input logic [5:0] code);
+        integer index;
+        for (index = 0; index < lines; index = index + 1) begin
+            line(index[0]);
+            check(done === 1'b1, $sformatf("done %b on line %0d after the search", done, index + 1));
+            check(trim === code,
+                  $sformatf("trim %b on line %0d after the search, expected %b",
+                            trim, index + 1, code));
+        end
+    endtask
+
     task automatic reset_pulse(input logic [1:0] case_gain);
         gain = case_gain;
         clk = 1'b0;
@@ -123,21 +169,13 @@ module halim_ctrl_tb;
         #(HALF_NS) check_restart("after reset");
     endtask
 
-    // Discarded line and the first decisions, with the decision taken by the
-    // model on whatever code the logic presents.
-    task automatic decide(input integer decisions, input logic [1:0] case_gain);
+    // Decisions from code 100000 in the present mode, each taken by the model
+    // on whatever code the logic presents.
+    task automatic take_decisions(input integer decisions, input logic [1:0] case_gain);
         integer bit_index;
         logic [5:0] kept;
         logic [5:0] trial;
         logic [5:0] expected;
-
-        check_forced_gain("before the discarded line");
-        gain = case_gain;
-        line(rail_cmp);
-        check(trim === 6'b100000,
-              $sformatf("trim %b after the discarded line read cmp %b, expected 100000",
-                        trim, rail_cmp));
-        check(done === 1'b0, $sformatf("done %b after the discarded line", done));
 
         kept = 6'b000000;
         for (bit_index = 5; bit_index > 5 - decisions; bit_index = bit_index - 1) begin
@@ -160,13 +198,25 @@ module halim_ctrl_tb;
         end
     endtask
 
+    // Discarded line and the first decisions
+    task automatic decide(input integer decisions, input logic [1:0] case_gain);
+        check_forced_gain("before the discarded line");
+        gain = case_gain;
+        line(rail_cmp);
+        check(trim === 6'b100000,
+              $sformatf("trim %b after the discarded line read cmp %b, expected 100000",
+                        trim, rail_cmp));
+        check(done === 1'b0, $sformatf("done %b after the discarded line", done));
+        take_decisions(decisions, case_gain);
+    endtask
+
     task automatic search(input real offset, input real lsb, input real comparator,
                           input logic rail, input logic [1:0] case_gain,
                           input integer expected_code);
         integer index;
         logic [5:0] final_code;
 
-        offset_fc = offset;
+        offset_fc[0] = offset;
         lsb_fc = lsb;
         comparator_mv = comparator;
         rail_cmp = rail;
@@ -183,13 +233,7 @@ module halim_ctrl_tb;
               $sformatf("final code %0d, expected %0d from the bin", trim, expected_code));
 
         // RESULT HOLDS
-        for (index = 0; index < 4; index = index + 1) begin
-            line(index[0]);
-            check(done === 1'b1, $sformatf("done %b on line %0d after the search", done, index + 1));
-            check(trim === final_code,
-                  $sformatf("trim %b on line %0d after the search, expected %b",
-                            trim, index + 1, final_code));
-        end
+        hold_lines(4, final_code);
 
         // GAIN DECODE
         for (index = 0; index < 4; index = index + 1) begin
@@ -253,7 +297,7 @@ module halim_ctrl_tb;
         // Three decisions, then a reset between clock edges and a whole
         // search from the start. 10.2 fC gives -5.1 mV at code 100000, close
         // to the channel's untrimmed offset at tt, and ends at code 27.
-        offset_fc = 10.2;
+        offset_fc[0] = 10.2;
         lsb_fc = 2.42;
         comparator_mv = 0.0;
         rail_cmp = 1'b1;
@@ -278,6 +322,115 @@ module halim_ctrl_tb;
         #(HALF_NS) check_restart("after the reset over a clock edge");
         decide(6, 2'b10);
         check(trim === 6'd27, $sformatf("final code %0d after the restart, expected 27", trim));
+
+        // TWO READ MODES
+        // Standard mode keeps the offset of the reset cases and ends at code
+        // 27. In low-noise mode -20 fC gives +10 mV at code 100000 and ends at
+        // code 40, so neither search passes through the other's code.
+        offset_fc[0] = 10.2;
+        offset_fc[1] = -20.0;
+        lsb_fc = 2.42;
+        comparator_mv = 0.0;
+        rail_cmp = 1'b0;
+        watch_modes = 1'b1;
+        check(best_code_of(1'b0) == 27 && best_code_of(1'b1) == 40,
+              $sformatf("model codes %0d and %0d, expected 27 and 40",
+                        best_code_of(1'b0), best_code_of(1'b1)));
+
+        // POWER-UP IN LOW-NOISE MODE
+        case_name = "power-up in low-noise mode";
+        set_mode(1'b1);
+        reset_pulse(2'b01);
+        decide(6, 2'b01);
+        check_found(6'd40, "after the low-noise search");
+        hold_lines(4, 6'd40);
+        set_mode(1'b0);
+        check_restart("once standard mode is first selected");
+        take_decisions(6, 2'b01);
+        check_found(6'd27, "after the standard search");
+        set_mode(1'b1);
+        check_found(6'd40, "back in low-noise mode");
+
+        // STANDARD, THEN LOW-NOISE
+        case_name = "standard, then low-noise";
+        set_mode(1'b0);
+        reset_pulse(2'b10);
+        decide(6, 2'b10);
+        check_found(6'd27, "after the standard search");
+        set_mode(1'b1);
+        check_restart("once low-noise mode is first selected");
+        take_decisions(6, 2'b10);
+        check_found(6'd40, "after the low-noise search");
+        hold_lines(2, 6'd40);
+
+        // BACK TO STANDARD
+        case_name = "back to standard after both searches";
+        set_mode(1'b0);
+        check_found(6'd27, "once standard mode is selected again");
+        hold_lines(4, 6'd27);
+
+        // BACK TO LOW-NOISE
+        case_name = "back to low-noise after both searches";
+        set_mode(1'b1);
+        check_found(6'd40, "once low-noise mode is selected again");
+        hold_lines(4, 6'd40);
+        set_mode(1'b0);
+        check_found(6'd27, "in standard mode after lines in low-noise mode");
+
+        // DISCARDED LINE IN THE OTHER MODE
+        // The line after reset is discarded in low-noise mode, and the first
+        // decision is then taken in standard mode.
+        case_name = "discarded line in low-noise mode";
+        set_mode(1'b1);
+        reset_pulse(2'b11);
+        decide(0, 2'b11);
+        set_mode(1'b0);
+        check_restart("in standard mode after the discarded line");
+        take_decisions(6, 2'b11);
+        check_found(6'd27, "after the standard search");
+        set_mode(1'b1);
+        check_restart("once low-noise mode is first selected");
+        take_decisions(6, 2'b11);
+        check_found(6'd40, "after the low-noise search");
+
+        // MODE CHANGE IN A SEARCH
+        // Both searches are left open once, and each must start over from
+        // 100000 when its mode returns.
+        case_name = "mode change in a search, other mode unsearched";
+        set_mode(1'b0);
+        reset_pulse(2'b00);
+        decide(3, 2'b00);
+        set_mode(1'b1);
+        check_restart("in low-noise mode after three standard decisions");
+        take_decisions(2, 2'b00);
+        set_mode(1'b0);
+        check_restart("back in standard mode after two low-noise decisions");
+        take_decisions(6, 2'b00);
+        check_found(6'd27, "after the restarted standard search");
+        set_mode(1'b1);
+        check_restart("back in low-noise mode after the standard search");
+        take_decisions(6, 2'b00);
+        check_found(6'd40, "after the restarted low-noise search");
+
+        // Lines in a mode that has its code also drop the open search.
+        case_name = "mode change in a search, other mode searched";
+        set_mode(1'b1);
+        reset_pulse(2'b01);
+        decide(6, 2'b01);
+        check_found(6'd40, "after the low-noise search");
+        set_mode(1'b0);
+        check_restart("once standard mode is first selected");
+        take_decisions(3, 2'b01);
+        set_mode(1'b1);
+        check_found(6'd40, "in low-noise mode after three standard decisions");
+        hold_lines(2, 6'd40);
+        set_mode(1'b0);
+        check_restart("back in standard mode after lines in low-noise mode");
+        take_decisions(6, 2'b01);
+        check_found(6'd27, "after the restarted standard search");
+        set_mode(1'b1);
+        check_found(6'd40, "back in low-noise mode");
+        watch_modes = 1'b0;
 
         $display("failures = %0d", failures);
         $finish;

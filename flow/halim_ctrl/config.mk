@@ -30,6 +30,13 @@ export MAKE_TRACKS = $(FLOW_CONFIG_DIR)/make_tracks.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# Dummy loads are turned off because their outputs have no net, so the SPEF
+# leaves them unannotated and the timing check refuses the netlist. CTS_ARGS
+# replaces the flow's whole argument list, so it repeats the settings above.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -distance_between_buffers $(CTS_BUF_DISTANCE) \
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -dont_use_dummy_load
+
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_CONFIG_DIR)/fastroute.tcl
 

@@ -28,7 +28,7 @@ Vout out 0 {balanced} ac 0
 * CHARGE AMPLIFIER AND TRIM DAC
 xbias vdd 0 vbn vbl vbp vbnc vbpc vbt halim_bias
 xamp vdd 0 col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc halim_cdsamp
-xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
+xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd 0 halim_trimdac
 
 .control
 set num_threads=1

@@ -28,7 +28,7 @@ Rgain1 gsel1_drive gsel1 1k
 Vgain2 gsel2_drive 0 0
 Rgain2 gsel2_drive gsel2 1k
 xamp vdd 0 col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc halim_cdsamp
-xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
+xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd 0 halim_trimdac
 xout_wire out 0 cparasitic c=150f
 xadc out 0 cap_cmim w=25.82u l=25.82u
 

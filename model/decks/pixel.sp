@@ -1,4 +1,4 @@
-HALIM model: photodiode capacitance, sample-phase transfer and sampled noise of the pixel
+HALIM model: photodiode capacitance, sample-phase transfer and sampled noise of the pixel in both read modes
 .param vmid = 1.8
 .param vplate = 0.4
 .csparam vdd_value = {vdd}
@@ -14,13 +14,16 @@ Vcol col 0 2.2
 
 * PHASES
 * Each phase is a DC state, set by alter. The photodiode node is driven, so its
-* source current reads the node's capacitance.
+* source current reads the node's capacitance. Rpd is noiseless, and it is
+* opened for the rewrite under reset so that the reset switch alone holds the
+* photodiode there.
 Vrst rst 0 0
 Vsh sh 0 0
 Vplate plate_drive 0 {vplate}
 Rplate plate_drive plate 1k
 Vrs rs_n 0 {vdd}
-Vpd pd 0 {vmid} ac 0
+Vpd pd_drive 0 {vmid} ac 0
+Rpd pd_drive pd 1 noisy=0
 
 * PIXEL
 xbias vdd 0 vbn vbl vbp vbnc vbpc vbt halim_bias
@@ -50,5 +53,15 @@ wrdata sample_transfer.txt v(xpix.hold)
 op
 noise v(xpix.hold, plate) Vmid dec 20 1k 10g
 echo "raw sample_rms $&onoise_total"
+
+* REWRITE UNDER RESET
+* As the global sample, with rst high and the photodiode left to the reset
+* switch. The hold node keeps its own sampling noise and what of the switch's
+* noise passes the follower and the sampling bandwidth.
+alter vrst dc = $&vdd_value
+alter rpd = 1e15
+op
+noise v(xpix.hold, plate) Vmid dec 20 1k 10g
+echo "raw rewrite_rms $&onoise_total"
 .endc
 .end

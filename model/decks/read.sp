@@ -30,7 +30,7 @@ xpix vdd 0 pd vmid rst sh plate rs_n col vbl vbt halim_pixel
 xcolumn col vdd 0 vbl vbt vmid vdd 0 pd_rows halim_column
 xpd_rows pd_rows 0 halim_photodiode cj=3.15p  ; the column's other 126 photodiodes, dark
 xamp vdd 0 col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc halim_cdsamp
-xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
+xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd 0 halim_trimdac
 * The summing node floats while phi_rst is low. This inductor closes the loop
 * for the operating point only and is open above 1 kHz.
 Lloop_dc out sum 1e9

@@ -23,7 +23,7 @@ xbias vdd 0 vbn vbl vbp vbnc vbpc vbt halim_bias
 xcolumn col vdd 0 vbl vbt vmid vdd 0 pd_rows halim_column
 xpd_rows pd_rows 0 halim_photodiode cj=3.15p  ; the column's other 126 photodiodes, dark
 xamp vdd 0 col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc halim_cdsamp
-xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd halim_trimdac
+xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd 0 halim_trimdac
 xout_wire out 0 cparasitic c=150f
 xadc out 0 cap_cmim w=25.82u l=25.82u
 xcmp vdd 0 out vmid strobe decision halim_comparator

@@ -29,7 +29,11 @@ Rbit3 d3 t3 1k
 Rbit4 d4 t4 1k
 Rbit5 d5 t5 1k
 
-xdac vdd 0 sum vmid phi_rst t0 t1 t2 t3 t4 t5 halim_trimdac
+xdac vdd 0 sum vmid phi_rst t0 t1 t2 t3 t4 t5 0 halim_trimdac
+
+* The series node floats in the operating point, where phi_rst is low. This
+* inductor gives it vmid, its reset level, and carries under 1e-21 C in 300 ns.
+Lmid_dc xdac.mid vmid 1e9
 
 .control
 set num_threads=1

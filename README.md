@@ -1,6 +1,6 @@
 # HALIM
 
-HALIM is the global-shutter pixel readout channel of a disposable contact-imaging chip for fluorescence assays, built in IHP SG13G2. Every pixel samples its photodiode onto an in-pixel 1 pF MIM hold capacitor at the same instant. While the sample is taken the capacitor's far plate sits at 0 V, and afterwards it steps to 0.4 V, so the sample switch sees a negative gate-source voltage for the whole hold of up to 1 ms. Each row is read by double sampling into a switched-capacitor charge amplifier with gains of 1, 2, 4 and 8, which drives the 1 pF sampling capacitor of a following ADC. At power-up a successive-approximation search in the dark sets a 6-bit trim DAC so that the dark output sits at vmid (1.8 V).
+HALIM is the global-shutter pixel readout channel of a disposable contact-imaging chip for fluorescence assays, built in IHP SG13G2. Every pixel samples its photodiode onto an in-pixel 1 pF MIM hold capacitor at the same instant. While the sample is taken the capacitor's far plate sits at 0 V, and afterwards it steps to 0.4 V, so the sample switch sees a negative gate-source voltage for the whole hold of up to 1 ms. Each row is read by double sampling into a switched-capacitor charge amplifier with gains of 1, 2, 4 and 8, which drives the 1 pF sampling capacitor of a following ADC. At power-up a successive-approximation search in the dark sets a 6-bit trim DAC so that the dark output sits at vmid (1.8 V). A second read mode, low-noise mode, samples each row's rewrite while the photodiode is still held in reset, and has a trim code and a coarse offset capacitor of its own.
 
 ```
              vdd 3.3 V                                                 vddl 1.2 V
@@ -9,8 +9,8 @@ HALIM is the global-shutter pixel readout channel of a disposable contact-imagin
               rst sh plate rs_n vrst=vmid  |      |     ^ gsel[2:0]  |
                                     halim_column  sum                +--> halim_comparator --> halim_lsdn --> cmp
  halim_bias --> vbn vbl vbp vbnc vbpc vbt         ^                              ^ vmid
-                                          halim_trimdac <-- halim_lsup x 9 <-- kit buffers <-- halim_ctrl
-                                                 trim[5:0]                                     (SAR trim, gain decode)
+                                          halim_trimdac <-- halim_lsup x 10 <-- kit buffers <-- halim_ctrl <-- mode
+                                          trim[5:0], mode                                (SAR trim per mode, gain decode)
 ```
 
 The analog blocks use sg13_hv MOS on 3.0 to 3.6 V and the logic uses sg13g2_stdcell on 1.08 to 1.32 V, from 0 to 70 C.
@@ -43,6 +43,8 @@ The trim DAC is unipolar. Every bottom plate sits at vss while phi_rst is high a
 The pixel's NMOS follower sits in an isolated p-well tied to its source, so its gain has no body effect. A 50 nA bleed device on vbl keeps it conducting while sh is low, and the 2 uA load on vbl conducts only while sh is high.
 
 A trickle of about 0.1 uA from vdd, a 0.5/5 um PMOS on vbt, keeps the deselected PMOS follower conducting too. Its source then sits one source-gate voltage above the hold node in every row at every moment, instead of floating and drifting for as long as the row waits, so the drift no longer couples into the hold node and the reselect lift no longer depends on the row's wait. vbt comes from a 1.5 uA diode of fifteen trickle units in halim_bias, so it settles with the other bias lines at power-up.
+
+In low-noise mode (the mode pin high) rst stays high through the whole line, so the rewrite samples the photodiode while the reset switch holds it at vmid. Only the exposure's reset kT/C then remains, and the noise estimate at 70 C falls from 0.63 to 0.48 mV (Results). The rewrite no longer carries the reset switch's turn-off step, which the signal sample still does, so without a correction the dark output at code 100000 sat 73 to 112 mV below vmid (low-noise channel bench before the coarse capacitor was added, three samples at each of the five corners, extracted pixel and amplifier). Four 25.9 fF units on sum in halim_trimdac, whose plate steps from vmid to vss at the release in low-noise mode and rests on vss in standard mode, lift it back by about 92 mV, and the mode pin reaches them through a tenth halim_lsup. halim_ctrl keeps a code for each mode. It searches a mode the first time that mode is used after reset, on the first line of a fresh dark frame read in that mode's timing, because a re-read in low-noise mode carries no turn-off step and would drive the search to code 63. Standard mode stays the default, and the specification's rows are judged in it.
 
 Every bench that runs a pixel carries the column's other 126 rows in halim_column: their trickles on vbt, and their loads, load switches and bleeds on vbl as one lumped front end whose sh and rst follow the global sample, so the kick that the global sample gives vbl is simulated.
 
@@ -98,25 +100,25 @@ Only a last line of SIGNOFF PASS from `signoff run` signs the design off. Every 
 | halim_pixel | spice/halim_pixel.spice, layout/halim_pixel.py | hard reset from vrst, NMOS follower in an isolated p-well with a 50 nA bleed and a 2 uA load on vbl that conducts only while sh is high, NMOS sample switch, 1 pF cap_cmim hold with its far plate on plate, 30/0.5 um PMOS follower in its own well, PMOS row select, 0.1 uA trickle on vbt into the follower's source |
 | halim_column | spice/halim_column.spice | 5.1 mm column wire and the other 126 rows: their row selects, followers and trickles as four taps, and their pixel front ends (reset, NMOS follower, bleed, load switch and load) as one lumped copy on vbl, driven from a bench photodiode node |
 | halim_cdsamp | spice/halim_cdsamp.spice, layout/halim_cdsamp.py | 60 uA column source, column switch, Cin, switched Cf for gains 1, 2, 4 and 8, reset switch, folded-cascode OTA, 2.4 pF MIM decoupling on each bias line |
-| halim_trimdac | spice/halim_trimdac.spice | 6-bit binary-weighted cap_cmim DAC behind a 140-unit series capacitor, unipolar bottom plates (vss in reset, vmid once released if the bit is set), 32-unit centring capacitor stepping the other way |
+| halim_trimdac | spice/halim_trimdac.spice | 6-bit binary-weighted cap_cmim DAC behind a 140-unit series capacitor, unipolar bottom plates (vss in reset, vmid once released if the bit is set), 32-unit centring capacitor stepping the other way, and the low-noise mode's 104 fF coarse offset capacitor on sum |
 | halim_comparator | spice/halim_comparator.spice | preamplifier with rhigh loads and an output clamp, StrongARM latch and SR latch |
 | halim_lsdn, halim_lsup | spice/halim_lsdn.spice, spice/halim_lsup.spice | level shifters from 3.3 V to 1.2 V and back |
 | halim_bias | spice/halim_bias.spice | beta multiplier with start-up, six bias lines including vbl for the pixel loads and vbt for the pixel trickles |
-| halim_channel | spice/halim_channel.spice | bias, two pixels, column, amplifier, DAC, comparator, shifters and kit buffers on every logic pin |
-| halim_ctrl | rtl/halim_ctrl.sv | SAR trim search and gain decode, run in ngspice through d_cosim and Icarus |
+| halim_channel | spice/halim_channel.spice | bias, two pixels, column, amplifier, DAC, comparator, shifters and kit buffers on every logic pin, including the mode pin |
+| halim_ctrl | rtl/halim_ctrl.sv | SAR trim search with a code for each read mode, and gain decode, run in ngspice through d_cosim and Icarus |
 | model | model/halim_model.py, model/characterise.py, model/decks/ | behavioural model of the channel and the block runs that feed it |
 
 The design review of the plan and the tests that cover each finding are in [doc/design_review.rst](doc/design_review.rst). Design failures met on the way, with cause and fix, are in doc/notes/.
 
 ## Model
 
-model/halim_model.py is the channel written as its equations: the photodiode's conversion on its own capacitance, the pixel's transfer from pd to the column, the hold capacitor's kT/C and leakage droop, the charge amplifier's gain Cin/Cf / (1 + 1/(A beta)) with beta = Cf / (Cin + Cf + Cs), the trim step, the code of zero trim charge and an in-line code change against the same change at the release, the power-up time to a trimmed channel, the noise terms and the settling of a column step through a slew-limited amplifier. It carries what CI cannot run on transistors: the transfer curve at every gain, the photon transfer curve with shot noise, full well, read noise and dynamic range.
+model/halim_model.py is the channel written as its equations: the photodiode's conversion on its own capacitance, the pixel's transfer from pd to the column, the hold capacitor's kT/C and leakage droop, the charge amplifier's gain Cin/Cf / (1 + 1/(A beta)) with beta = Cf / (Cin + Cf + Cs), the trim step, the code of zero trim charge and an in-line code change against the same change at the release, the power-up time to a trimmed channel, the noise terms of both read modes and the settling of a column step through a slew-limited amplifier. It carries what CI cannot run on transistors: the transfer curve at every gain, the photon transfer curve with shot noise, full well, read noise and dynamic range, the last three and the photon transfer curve for each read mode.
 
 Every parameter comes from short runs of the blocks at the corner being judged, which model/characterise.py writes from the decks in model/decks/ and runs through signoff's header and netlist (`signoff sim ... model`, the extracted pixel and amplifier):
 
 | deck | analysis | parameters |
 |---|---|---|
-| pixel | AC, DC sweep, .noise | photodiode capacitance, NMOS follower transfer, noise sampled on the hold capacitor |
+| pixel | AC, DC sweep, .noise | photodiode capacitance, NMOS follower transfer, noise sampled on the hold capacitor with rst low and, for low-noise mode, with rst high |
 | leak | AC, DC with the hold node driven | hold and plate capacitance, the boost, leakage of the held levels with and without the boost |
 | read | DC sweep, AC, .noise | PMOS follower transfer, column bandwidth, noise on Cin and at the output at every gain |
 | sample | transient per pd level | column level when Cin takes the signal, after a read, the float, the global sample, the plate step and the reselect |
@@ -134,11 +136,11 @@ The same command then reads one row at gain 4 on transistors, dark and lit with 
 
 rtl/halim_ctrl.sv runs the trim search and decodes the gain. Three command benches check it, each once with no analog corner:
 
-- bench/logic/halim_ctrl_tb.sv, a self-checking testbench around a behavioural model of the trim loop (modelled offset, unipolar DAC step with its zero on code 32, comparator offset). It runs every one of the 64 codes at three points of each code's bin and three DAC and comparator settings, offsets beyond both ends, the discarded line with cmp at 0 and 1, the forced gain during the search, the gain decode, done and a reset in mid-search, and prints failures.
-- bench/logic/halim_ctrl_reset_tb.sv, an Icarus reset test that counts any X or Z on an output during and after reset.
+- bench/logic/halim_ctrl_tb.sv, a self-checking testbench around a behavioural model of the trim loop (modelled offset for each mode, unipolar DAC step with its zero on code 32, comparator offset). It runs every one of the 64 codes at three points of each code's bin and three DAC and comparator settings, offsets beyond both ends, the discarded line with cmp at 0 and 1, the forced gain during the search, the gain decode, done and a reset in mid-search. For the modes it covers power-up in low-noise mode, a change from standard to low-noise after the standard search and back, a return to a mode that has its code, the discarded line in one mode and the search in the other, and mode changes in mid-search, and it checks at every clock edge that trim never shows the other mode's code. It prints failures.
+- bench/logic/halim_ctrl_reset_tb.sv, an Icarus reset test that counts any X or Z on an output during and after reset, with the mode pin at either level.
 - scripts/logic_flow.py, which runs the stock OpenROAD flow (ORFS, platform ihp-sg13g2, flow/halim_ctrl/) at a 20 ns clock with a 5% derate, repairs at the slow and the fast corner, and times the routed block with OpenSTA at each corner alone. It prints the detailed-route violations and the worst setup and hold slack at each corner.
 
-The search keeps a bit while out stays above vmid, so it ends on the highest code that still leaves out above the comparator's threshold: the trimmed output lies 0 to 1 LSB above it, not half an LSB either way.
+Clock-tree synthesis runs without dummy loads, whose undriven outputs the timing check refuses as unannotated (doc/notes/cts-dummy-loads.md). The search keeps a bit while out stays above vmid, so it ends on the highest code that still leaves out above the comparator's threshold: the trimmed output lies 0 to 1 LSB above it, not half an LSB either way.
 
 ## Layout
 
@@ -172,7 +174,7 @@ The tests build both layouts, run the unit tests of the measurement scripts and 
 
 On 8 cores the whole CI run takes 26 min 22 s, and `make test` inside it 26 min 4 s of wall time and 10,534 CPU-seconds (user 10,456 s and system 78 s, as bash's `time` prints them), against 27.1 minutes and about 11,200 CPU-seconds before the search took one frame. A 2-core machine needs at least 88 minutes for it. The channel run simulates 50.8 us where it simulated 88.75 us. On one run at tt each, side by side on this machine, it took 129 CPU-seconds against 191, and the 41 channel runs in CI took 119 to 144 s each against 170 to 200. That saving is smaller than the 100 to 115 s a run that the plan expected, and the new rows add about 330 CPU-seconds (trim_step at five corners, search_settle at ss_cold) and the new fault about 250.
 
-`make search-compare` runs the one-line search and the search on six fresh dark frames (bench/compare.toml, bench/channel_frames.sp) on the same netlists and seeds at tt, ss_cold and ff_hot over three samples each, and writes doc/search_compare.md. `make model` runs the model bench at one corner (CORNER=tt by default), `make model-records` at all five with its table and curves, and `make plots` writes the droop and settling plots of the datasheet. `make logic-bench`, `make logic-reset` and `make logic-flow` run the logic checks by themselves.
+`make search-compare` runs the one-line search and the search on six fresh dark frames (bench/compare.toml, bench/channel_frames.sp) on the same netlists and seeds at tt, ss_cold and ff_hot over three samples each, and writes doc/search_compare.md. `make lownoise-records` runs the low-noise channel bench at all five corners over 8 fixed-seed samples each and writes doc/lownoise_records.md; CI runs it at ff_hot alone. `make gain-records` runs the settle bench at gains 1, 2, 4 and 8 in both read modes and the channel benches of both modes read at each gain after their gain-1 trim, at five corners without mismatch, and writes doc/gain_records.md. `make model` runs the model bench at one corner (CORNER=tt by default), `make model-records` at all five with its table and curves, and `make plots` writes the droop and settling plots of the datasheet. `make logic-bench`, `make logic-reset` and `make logic-flow` run the logic checks by themselves.
 
 One bench at one corner runs with `make sim-BENCH CORNER=ss_cold` (for example `make sim-settle`). `make phases` rewrites the generated phase files of the frame benches from scripts/phases.py. `make records` runs the checks that CI leaves out (listed under Runs) through bench/records.toml, which adds two crossed corners and the hold bench to the sign-off configuration.
 

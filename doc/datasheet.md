@@ -1,6 +1,6 @@
 # HALIM readout channel datasheet
 
-HALIM reads one column of a global-shutter pixel array in IHP SG13G2. Every pixel samples its photodiode at the same instant onto an in-pixel 1 pF MIM capacitor whose far plate steps from 0 V to 0.4 V after the sample, so the sample switch holds with a negative gate-source voltage for up to 1 ms. Rows are read one at a time by double sampling into a switched-capacitor charge amplifier with gains of 1, 2, 4 and 8, which drives the 1 pF sampling capacitor of a following ADC. At power-up a successive-approximation search in the dark sets a 6-bit trim DAC on the summing node so that the dark output sits at vmid.
+HALIM reads one column of a global-shutter pixel array in IHP SG13G2. Every pixel samples its photodiode at the same instant onto an in-pixel 1 pF MIM capacitor whose far plate steps from 0 V to 0.4 V after the sample, so the sample switch holds with a negative gate-source voltage for up to 1 ms. Rows are read one at a time by double sampling into a switched-capacitor charge amplifier with gains of 1, 2, 4 and 8, which drives the 1 pF sampling capacitor of a following ADC. At power-up a successive-approximation search in the dark sets a 6-bit trim DAC on the summing node so that the dark output sits at vmid. A second read mode, low-noise mode, samples each row's rewrite while the photodiode is still in reset, which removes one of the two reset kT/C terms. It has a trim code of its own and a coarse offset capacitor for the offset that this costs.
 
 These are engineering notes. Every figure names the run that made it and says whether it comes from the model, the schematic or an extracted layout. The runs are listed at the end.
 
@@ -21,6 +21,7 @@ These are engineering notes. Every figure names the run that made it and says wh
 | strobe | input, 0/vdd | | comparator strobe, high 50 ns at each of the six decisions of the search line |
 | cmp | output, 0/vddl | | comparator decision, high when out is above vmid |
 | trim0 to trim5 | input, 0/vddl | | trim DAC code from halim_ctrl |
+| mode | input, 0/vddl | | read mode, 0 standard and 1 low-noise; switches the coarse offset capacitor through its own halim_lsup, and goes to halim_ctrl as well |
 | gsel0 to gsel2 | input, 0/vddl | | gain select from halim_ctrl: 111, 011, 001, 000 for gains 1, 2, 4, 8 |
 | out | output | 0.8 to 1.95 V | channel output; dark at vmid, light drives it down; up to 0.15 V above vmid for a moment when Cin meets the column |
 | pd_rows | analog | 1.0 to 1.8 V | photodiode node of the column's other 126 rows, lumped in halim_column (a bench model of 3.15 pF) |
@@ -33,10 +34,11 @@ halim_ctrl, the logic beside the channel, has the pins below.
 | clk | input | one rising edge at the end of the discarded line, and one 60 ns after each strobe of the search line |
 | rst_n | input | asynchronous reset, active low |
 | cmp | input | comparator decision |
+| mode | input | read mode, set between lines |
 | gain[1:0] | input | 00, 01, 10, 11 for gains 1, 2, 4, 8 |
-| trim[5:0] | output | trim code, 100000 after reset |
+| trim[5:0] | output | trim code of the mode on the mode pin; 100000 after reset and while that mode has no code |
 | gsel[2:0] | output | decoded gain, forced to 111 until done |
-| done | output | high after the sixth decision |
+| done | output | high while the mode on the mode pin has its code |
 
 ## Phases
 
@@ -65,6 +67,8 @@ Each row is then read in a line. Benches use a 4.35 us line; a 128-row frame pad
 | 4.15 to 4.25 | strobe (the discarded line) |
 | 4.27, 4.32 | phi_rst high and phi_col low, then rs_n high |
 
+In low-noise mode rst stays high through the whole line, so the edges at 0.75 us and 2.85 us are left out and sh samples the photodiode while the reset switch holds it at vmid. The line is otherwise the same and as long.
+
 At power-up the logic is reset, one dark frame is taken and every row is read once with no decision. One fresh dark frame with a 0.5 us exposure follows, and its first line carries all six decisions, MSB first from code 100000. Each decision keeps a bit when out stays above vmid.
 
 | time in the search line (us) | event |
@@ -76,6 +80,50 @@ At power-up the logic is reset, one dark frame is taken and every row is read on
 The trim DAC is unipolar: a bottom plate sits at vss while phi_rst is high and rises to vmid at the release if its bit is set, or later when the bit is set. A code change inside the line therefore moves out by what the same change gives at the release, and the trim_step row holds that within 2%. The preamp's 2/228 um rhigh loads give its outputs a time constant of about 46 ns with the strobe low and about 136 ns with it high, so each decision gets 0.4 us and a short strobe, and the search_settle row holds the preamp within a quarter LSB at each strobe.
 
 From a settled bias to a trimmed channel takes a dark frame (6.1 us), one discarded line per row, the search frame (3.6 us) and the search line, which is 1.8 us longer than a line. For a 128-row array with a 7.5 us line that is 979.0 us, to which the bias start-up adds up to 4.1 us (model's power_up_us; the start-up from the CI run below). The six-frame search it replaces, six fresh frames with a line each, took 53.7 us more. In the channel bench (two rows, 4.35 us lines) the search ends 24.55 us after the dark frame starts.
+
+The search runs in the mode on the mode pin. The first use of the other mode after reset costs that mode's own search: a fresh dark frame (3.6 us) read in that mode's timing, whose first line carries the six decisions and is 1.8 us longer than a line. A mode that has its code takes no decisions, so a return to it costs nothing. halim_ctrl never shows one mode's code in the other mode, and a search left open by a mode change starts again from 100000 the next time that mode is used.
+
+## Read modes
+
+Standard mode is the default, and the specification's rows are judged in it. Its rewrite samples the photodiode after rst has fallen, so both samples of a read carry the reset switch's turn-off step and the step cancels, but their two reset kT/C terms are uncorrelated and add. Low-noise mode keeps rst high while the rewrite is sampled. The reset switch's noise then spreads over the switch's own bandwidth, and the hold node keeps only the part that passes the NMOS follower and the sampling bandwidth, so one reset's kT/C remains, the exposure's.
+
+| term at the photodiode, 70 C | standard | low-noise | unit |
+|---|---|---|---|
+| reset kT/C on 28 fF | 579 to 580 | 409 to 410 | uV rms |
+| global sample on the hold capacitor | 115 to 125 | 115 to 125 | uV rms |
+| rewrite on the hold capacitor | 115 to 125 | 102 to 105 (under reset) | uV rms |
+| column, sampled on Cin | 102 to 106 | 102 to 106 | uV rms |
+| charge amplifier | 146 to 150 | 146 to 150 | uV rms |
+| total | 0.627 to 0.633 | 0.473 to 0.478 | mV rms |
+| limit | 1 (noise), 0.6 (stretch) | 0.55 (project row noise_lownoise) | mV rms |
+
+The terms are from the noise bench at the five corners, all at 70 C, extracted pixel and amplifier (working tree before commit; the CI figures are under Electrical characteristics). In standard mode the two hold samples are listed as one each, 2^-1/2 of the bench's hold term. The model gives the same split at each corner's own temperature (model_corners.md): read noise at gain 1 falls from 102 to 77 e- rms at tt and the dynamic range rises by 2.5 dB at every gain.
+
+The cost is an offset. The signal sample still carries the turn-off step and the NMOS follower's shift with it, and the rewrite no longer does, so at code 100000 the dark output sits 73 to 112 mV below vmid over the five corners (extracted pixel), beyond the fine DAC's span of about +/-37 mV. A coarse offset capacitor of four 25.9 fF units on sum, inside halim_trimdac, steps from vmid to vss at the release in low-noise mode and lifts out by about 92 mV at gain 1. In standard mode its plate rests on vss, where it still loads sum. The 104 fF moved settling at gain 4 at ss_cold from 188 to 189 ns and the amplifier's noise term by about 1 uV. The turn-off step also differs from pixel to pixel, and in low-noise mode nothing cancels that part, so it is a fixed-pattern offset that the channel's single trim code cannot remove.
+
+| low-noise channel | min | max | unit | limit | source |
+|---|---|---|---|---|---|
+| readout gain at gain 1 | 0.945 | 0.976 | V/V | 0.70 to 1.00 | make lownoise-records, 40 runs, extracted |
+| offset after its own trim, magnitude | | 1.70 | mV | 5 | make lownoise-records, 40 runs, extracted |
+| fine trim code | 11 | 48 | | 1 to 62 | make lownoise-records, 40 runs, extracted |
+| untrimmed offset at code 100000 | -26.3 | +18.3 | mV | | make lownoise-records, 40 runs, extracted |
+
+Each corner ran 8 fixed-seed samples of pixel and amplifier mismatch (`make lownoise-records`, pixel and amplifier extracted, the other blocks schematic; table by corner in [lownoise_records.md](lownoise_records.md)), and every corner met all three rows. The fine code lies lowest at ff_hot (11 to 16) and highest at ss_cold (41 to 48): the coarse capacitor's lift is nearly the same at every corner while the turn-off step it cancels is largest at ff_hot. CI runs the ff_hot corner alone.
+
+### Settling and offset at each gain
+
+`make gain-records` runs the settle bench at gains 1, 2, 4 and 8 in both modes and reads each mode's channel bench at every gain after its own trim at gain 1, at the five corners without mismatch (pixel and amplifier extracted, the other blocks schematic; full tables in [gain_records.md](gain_records.md)). The ranges below are over the five corners.
+
+| gain | settling, standard (ns) | settling, low-noise (ns) | dark offset, standard (mV) | dark offset, low-noise (mV) |
+|---|---|---|---|---|
+| 1 | 109.6 to 148.8 | 105.0 to 143.7 | +0.06 to +0.86 | +0.19 to +0.55 |
+| 2 | 117.7 to 170.8 | 114.9 to 160.2 | -0.22 to +1.42 | +1.05 to +1.59 |
+| 4 | 134.5 to 189.4 | 119.7 to 163.0 | -0.12 to +2.96 | +3.19 to +3.99 |
+| 8 | 174.8 to 238.6 | 129.5 to 193.4 | -0.84 to +6.88 | +7.04 to +8.75 |
+
+The specification judges settling at gain 4 and the offset at gain 1 only. At gain 8 settling passes 200 ns at four of the five corners in standard mode, and the trimmed offset of either mode grows with the gain, because a gain-1 trim leaves its 0 to 1 LSB residual to be multiplied. In standard mode the offset at gain 2 to 8 stays within 1.32 mV of gain times the offset at gain 1. In low-noise mode it lies 0.36 to 0.67 mV above that at gain 2 and 3.1 to 6.3 mV above it at gain 8, about (gain - 1) times 0.4 to 0.9 mV. This is consistent with a slow tail of the column's step between the two samples, which in low-noise mode is the reset switch's turn-off step, still unsettled when the offset is read 0.8 us after phi_col rises; the trim absorbs it at gain 1 only. That reading was not checked with a separate run. A trim searched at the gain that is read would remove both parts, and the logic does not do that today: it always searches at gain 1.
+
+In low-noise mode the settle bench switches the coarse capacitor but reads the pixel in standard timing, so nothing cancels the capacitor's lift. Its output waits above vmid by the lift times the gain and ends higher than in standard mode, which is why it settles sooner, and at gain 8 the step that the bench reads 40 ns after the release (0.86 to 0.92 V) falls short of 1 V because the lift has not settled then. Those low-noise runs take a 0.5 ns maximum time step (design note "The settle deck in low-noise mode stopped at sf_cold and gain 8").
 
 ## Operating conditions
 
@@ -175,7 +223,7 @@ Each figure is split among the blocks that make it. The block figures come from 
 | total, model | | 581 | 625 | uV rms |
 | total, noise bench (every corner at 70 C) | | 629 | 633 | uV rms |
 
-The model's columns are at the corner's own temperature, the noise bench's at 70 C at every corner, which is why the tt column differs. The reset term dominates, and with hard reset it alone is 0.58 mV at 70 C, so the 0.6 mV stretch goal is out of reach. An earlier noise bench took its column and amplifier terms at a collapsed operating point and read 0.73 to 0.76 mV (doc/notes/noise-bench-operating-point.md).
+The model's columns are at the corner's own temperature, the noise bench's at 70 C at every corner, which is why the tt column differs. The reset term dominates, and with two hard resets it alone is 0.58 mV at 70 C, so the 0.6 mV stretch goal is out of reach in standard mode. Low-noise mode keeps one reset's kT/C and its split is under Read modes. An earlier noise bench took its column and amplifier terms at a collapsed operating point and read 0.73 to 0.76 mV (doc/notes/noise-bench-operating-point.md).
 
 ### Droop over 1 ms at 70 C
 
@@ -215,7 +263,7 @@ halim_ctrl is synthesised and routed by the kit's stock OpenROAD flow (scripts/l
 | slow, 1.08 V, 125 C | sg13g2_stdcell_slow_1p08V_125C | 11.31 ns | 0.258 ns |
 | fast, 1.32 V, -40 C | sg13g2_stdcell_fast_1p32V_m40C | 11.60 ns | 0.079 ns |
 
-The routed block has no detailed-route violations. The self-checking testbench (bench/logic/halim_ctrl_tb.sv) runs every one of the 64 codes, offsets beyond both ends, the discarded line, the forced gain and its decode, and ends with no failure. The Icarus reset test finds no unknown output after reset.
+The routed block has no detailed-route violations. The self-checking testbench (bench/logic/halim_ctrl_tb.sv) runs every one of the 64 codes, offsets beyond both ends, the discarded line, the forced gain and its decode, power-up in either mode, mode changes both ways, a return to a mode that has its code and mode changes in mid-search, checks at every clock edge that trim never shows the other mode's code, and ends with no failure. The Icarus reset test finds no unknown output after reset with the mode pin at either level. Clock-tree synthesis runs without dummy loads, whose undriven outputs the timing check refused as unannotated (design note "Clock-tree dummy loads left unannotated drivers"); the block holds 21 flip-flops, a code and a valid flag for each mode among them.
 
 ## Runs
 
