@@ -116,7 +116,7 @@ The plan for the work beyond the specification was reviewed against the specific
      - In low-noise mode the reset switch's turn-off step (about 30 to 60 mV) and the NMOS follower's change of operating point (about 30 mV) add to the untrimmed -2.8 to -9.9 mV, which gives -60 to -100 mV at the output against the DAC's +/- 38 mV.
      - blocker for the mode
      - A mode bit switches a coarse offset capacitor onto sum, sized from the step on the extracted pixel, and the trim runs in the mode that is read. Built: on the extracted pixel the low-noise dark output at code 32 sat 73 to 112 mV below vmid over the five corners, so halim_trimdac carries four 25.9 fF units on sum whose plate follows the centring capacitor's rail (vmid in reset, vss at the release) in low-noise mode and rests on vss otherwise. It lifts out by about 92 mV at gain 1. The mode pin reaches it through its own halim_lsup.
-     - Rows lownoise_function, lownoise_offset and lownoise_trim_code: the low-noise channel bench (bench/channel_lownoise.sp) over 8 samples of pixel and amplifier mismatch at ff_hot in CI, with the five corners in ``make lownoise-records`` (README, Runs). The logic bench changes the mode both ways and returns to a mode that has its code, and the planted fault ctrl_mode_keeps_code fails it.
+     - Rows lownoise_function, lownoise_offset and lownoise_trim_code: the low-noise channel bench (bench/channel_lownoise.sp) over 8 samples of pixel and amplifier mismatch at ff_hot in CI, with the five corners in ``make lownoise-records`` (README, Runs). In the CI run on commit 1692283 the readout gain was 0.945 to 0.966, the offset at most 1.70 mV and the code 11 to 16, and over the five corners every row was met with codes 11 to 48. The logic bench changes the mode both ways and returns to a mode that has its code, and the planted fault ctrl_mode_keeps_code fails it.
    * - R17
      - One halim_bias shared by 64 slices starts in 40 to 75 us against 10 us, and vbp recovers from a neighbour's slewing in about 5 us instead of 80 ns (1.5 mV at gain 1 to 6 mV at gain 4 onto a dark slice).
      - major
@@ -146,7 +146,7 @@ The plan for the work beyond the specification was reviewed against the specific
      - In low-noise mode a rewrite carries no turn-off step while the coarse capacitor adds about 80 mV, so a search on re-reads ends at 63.
      - blocker for the mode
      - Each low-noise decision reads the first line of a fresh dark frame in low-noise timing, and halim_ctrl keeps a code per mode. Built: halim_ctrl searches a mode the first time it is used after reset, shows 100000 while that search has not started, drops a search left open by a mode change, and never shows the other mode's code.
-     - tests/test_phases.py checks that a fresh dark frame in low-noise timing, read by no other line, precedes every low-noise decision, on the low-noise power-up and on a search after a mode change, and that the check refuses a search on a standard frame or on a re-read. The logic bench covers both mode changes, a return to a searched mode and a change in mid-search. The low-noise channel bench ends on codes 11 to 16 at ff_hot in CI (rows above).
+     - tests/test_phases.py checks that a fresh dark frame in low-noise timing, read by no other line, precedes every low-noise decision, on the low-noise power-up and on a search after a mode change, and that the check refuses a search on a standard frame or on a re-read. The logic bench covers both mode changes, a return to a searched mode and a change in mid-search. The low-noise channel bench ends on codes 11 to 16 at ff_hot over 8 samples (CI run on commit 1692283) and on codes 11 to 48 over the five corners (``make lownoise-records``).
    * - R23
      - Passive load gates on vbl give its capacitance but not its kick: only the few simulated pixels switch their loads at the global sample, so 1 to 4 mV of a real 30 to 50 mV kick is simulated.
      - major

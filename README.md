@@ -50,46 +50,52 @@ Every bench that runs a pixel carries the column's other 126 rows in halim_colum
 
 ## Results
 
-Every figure below comes from the CI run on commit 1ec17a2 listed under Runs, with halim_pixel and halim_cdsamp simulated from their extracted layouts and the other blocks from their schematics. A figure is the worst over the five corners unless a corner is named.
+Every figure below comes from the CI run on commit 1692283 listed under Runs, with halim_pixel and halim_cdsamp simulated from their extracted layouts and the other blocks from their schematics. A figure is the worst over the five corners unless a corner is named. Every row of the specification is judged in standard mode.
 
 | row | limit | figure | worst at |
 |---|---|---|---|
 | function_tt: readout gain, trim and two-pixel pattern at tt | 0.70 to 1.00 V/V | 0.964 V/V | tt |
-| function: the same at every corner, 8 mismatch samples each | 0.70 to 1.00 V/V | 0.953 to 0.972 V/V | ss_cold, sample 5 |
-| offset after trim at gain 1, magnitude | at most 5 mV | 2.20 mV | ff_hot, sample 2 |
+| function: the same at every corner, 8 mismatch samples each | 0.70 to 1.00 V/V | 0.955 to 0.973 V/V | ss_cold, sample 6 |
+| offset after trim at gain 1, magnitude | at most 5 mV | 1.92 mV | ff_hot, sample 5 |
 | supply current at tt | at most 300 uA | 287 uA | tt |
 | hold droop over 1 ms at 70 C | at most 5 mV | 0.010 to 0.019 mV | tt |
 | hold droop, stretch | at most 1 mV | 0.010 to 0.019 mV, met | tt |
 | gain at setting 4 | 3.92 to 4.08 | 3.976 to 3.984 | ff_hot |
-| settling at gain 4 to 1 mV | at most 200 ns | 133 to 188 ns | ss_cold |
-| INL at gain 1 | at most 1% | 0.50 to 0.67% | ff_hot |
+| settling at gain 4 to 1 mV | at most 200 ns | 134.5 to 189.4 ns | ss_cold |
+| INL at gain 1 | at most 1% | 0.49 to 0.67% | ff_hot |
 | noise at the photodiode at 70 C, estimate | at most 1 mV rms | 0.627 to 0.633 mV rms | ff_hot |
-| loop phase margin, four gains and reset | at least 60 deg | 72.0 deg | fs_hot |
+| loop phase margin, four gains and reset | at least 60 deg | 72.2 deg | fs_hot |
 | bias start-up | at most 10 us | 2.6 to 4.1 us | ss_cold |
 | comparator offset sigma, 30 samples (schematic) | at most 1 mV | 0.70 mV | tt |
-| model against transistors, gain at setting 4 | at most 1% | 0.0003 to 0.131% | fs_hot |
+| model against transistors, gain at setting 4 | at most 1% | 0.0066 to 0.075% | fs_hot |
 | the model's own amplifier gain at setting 4 (own row) | 3.92 to 4.08 | 3.980 | tt |
-| in-line trim steps against the release (own row, trim_step) | within 2% | 0 to 0.011% | ff_hot |
-| preamp at each strobe of the search line (own row, search_settle) | at most 0.25 LSB at ss_cold | 0.025 LSB (0.030 mV) | ss_cold |
+| in-line trim steps against the release (own row, trim_step) | within 2% | 0 to 0.085% | ff_hot |
+| preamp at each strobe of the search line (own row, search_settle) | at most 0.25 LSB at ss_cold | 0.025 LSB (0.029 mV) | ss_cold |
+| noise in low-noise mode at 70 C, estimate (own row, noise_lownoise) | at most 0.55 mV rms | 0.473 to 0.478 mV rms | ff_hot |
+| low-noise readout gain, 8 mismatch samples (own row, lownoise_function) | 0.70 to 1.00 V/V at ff_hot | 0.945 to 0.966 V/V | ff_hot, sample 2 |
+| low-noise offset after its own trim (own row, lownoise_offset) | at most 5 mV at ff_hot | 1.70 mV | ff_hot, sample 5 |
+| low-noise fine trim code (own row, lownoise_trim_code) | 1 to 62 at ff_hot | 11 to 16 | ff_hot, sample 4 |
 | logic testbench failures | 0 | 0 | |
 | unknown outputs after reset (Icarus) | 0 | 0 | |
 | detailed-route violations of halim_ctrl | 0 | 0 | |
-| setup and hold slack, slow corner, 5% derate | at least 0 ns | 11.31 and 0.258 ns | |
-| setup and hold slack, fast corner, 5% derate | at least 0 ns | 11.60 and 0.079 ns | |
+| setup and hold slack, slow corner, 5% derate | at least 0 ns | 9.739 and 0.261 ns | |
+| setup and hold slack, fast corner, 5% derate | at least 0 ns | 10.931 and 0.080 ns | |
 
-The rows model_amplifier_gain4, trim_step and search_settle are the project's own. model_amplifier_gain4 holds the model's gain to the limits of the gain row, so that a slip in the drawn amplifier moves a figure of the model as well as the transistors' gain. trim_step (bench/trimstep.sp) closes the loop with halim_cdsamp and its reset switch at gain 1 and compares the code changes 32 to 16, 32 to 48, 0 to 1 and 0 to 32, made 1 us after the release, with the same changes made at the release. The same bench gives an LSB of 1.169 to 1.183 mV and a span of +37.4 to +37.9 mV (code 0) and -36.2 to -36.7 mV (code 63) about code 100000. search_settle (bench/searchsettle.sp) holds each code of two searches (32, 48, 40, 44, 42, 43 and 32, 16, 24, 20, 22, 21) for 2 us, strobes 335 ns after each change as the search line does, and refers the preamp's differential output at the strobe, against its final value on the same code, to its input through the preamp's gain of 10.1.
+The rows model_amplifier_gain4, trim_step, search_settle, noise_lownoise, lownoise_function, lownoise_offset and lownoise_trim_code are the project's own. model_amplifier_gain4 holds the model's gain to the limits of the gain row, so that a slip in the drawn amplifier moves a figure of the model as well as the transistors' gain. trim_step (bench/trimstep.sp) closes the loop with halim_cdsamp and its reset switch at gain 1 and compares the code changes 32 to 16, 32 to 48, 0 to 1 and 0 to 32, made 1 us after the release, with the same changes made at the release. Its worst departure rose from 0.011% to 0.085% at ff_hot with the coarse offset capacitor on sum. The same bench gives an LSB of 1.169 to 1.183 mV and a span of +37.4 to +37.9 mV (code 0) and -36.2 to -36.7 mV (code 63) about code 100000. search_settle (bench/searchsettle.sp) holds each code of two searches (32, 48, 40, 44, 42, 43 and 32, 16, 24, 20, 22, 21) for 2 us, strobes 335 ns after each change as the search line does, and refers the preamp's differential output at the strobe, against its final value on the same code, to its input through the preamp's gain of 10.1. noise_lownoise is the noise bench's estimate in low-noise mode: the exposure's reset kT/C, the global sample, the rewrite under reset from .noise of its phase, the column and the amplifier. The three low-noise channel rows run bench/channel_lownoise.sp, the standard channel's twin in low-noise timing, with its own trim search from reset, at ff_hot over 8 samples in CI; the other four corners are in `make lownoise-records` (Runs).
 
-The planted faults are all caught: bias_no_startup and vbt_diode_one_unit (the vbt diode entered as one trickle unit instead of fifteen) fail startup with 140 us, ctrl_decision_bit fails logic_bench with 5409 failures, cdsamp_cf1_unit (the gain-4 feedback unit entered and drawn at 11.91 um) fails gain4 at 4.29 to 4.30 and the model's gain at 4.30, and trimdac_msb_swapping_unit (one MSB unit of the trim DAC left on the swapping rails of the earlier DAC) fails trim_step with 5.9% at every corner.
+The planted faults are all caught: bias_no_startup and vbt_diode_one_unit (the vbt diode entered as one trickle unit instead of fifteen) fail startup with 140 us, ctrl_decision_bit fails logic_bench with 5526 failures, ctrl_mode_keeps_code (a mode change that keeps the other mode's code) fails it with 261, cdsamp_cf1_unit (the gain-4 feedback unit entered and drawn at 11.91 um) fails gain4 at 4.29 to 4.30 and the model's gain at 4.30, and trimdac_msb_swapping_unit (one MSB unit of the trim DAC left on the swapping rails of the earlier DAC) fails trim_step with 5.9% at every corner.
 
 The droop row is set by leakage alone, because the trickle holds every deselected follower's source. Most of the bench's figure in CI is a numerical floor that the kit's MIM model leaves on a hold node above 1 V; with it taken out, as in the droop sweep below, the droop at 70 C is 2.1 uV boosted and 1.2 to 4.2 uV unboosted (doc/notes/droop-microvolt-floor.md). In CI the droop deck's operating point converges only through ngspice's transient fallback, which signoff notes; the hold nodes are written by the bench's own samples long before the hold window opens.
 
-The noise stretch row is missed and gates nothing: 0.633 mV rms against 0.6 mV. Two hard resets on the 28 fF photodiode node (0.58 mV at 70 C) and the two hold samples already give at least 0.61 mV. The larger trim DAC did not move the estimate at any corner.
+The noise stretch row is missed and gates nothing: 0.633 mV rms against 0.6 mV in standard mode. Two hard resets on the 28 fF photodiode node (0.58 mV at 70 C) and the two hold samples already give at least 0.61 mV. The coarse offset capacitor did not move the estimate at any corner. Low-noise mode gives 0.473 to 0.478 mV on the same run, with 0.41 mV of it the exposure's one reset, but the specification judges standard mode.
 
 The supply row counts what a 128-row column draws: the 128 trickles (12.8 uA at tt), the 128 bleeds (6.4 uA), the vbt diode (1.5 uA) and vbl's diode at 5 uA. At ff_hot the channel reaches 400 uA; the row is judged at tt only.
 
-The trim DAC's larger series capacitor puts 147 fF on sum, 100 fF more than before, and the settling row moved from 183 to 188 ns at ss_cold. Part of that is the bench itself: the latch shunt on the DAC's MIM units drained its series node in the earlier runs and flattered settle and gain4, and these benches now run with a 10 TOhm shunt (doc/notes/trimdac-series-node-shunt.md). Gain at setting 4 reads 3.976 to 3.984, against 3.973 to 3.980 before, and the loop's margin 72.0 deg, against 70.9.
+The trim DAC's larger series capacitor puts 147 fF on sum, 100 fF more than before, and the settling row moved from 183 to 188 ns at ss_cold. Part of that is the bench itself: the latch shunt on the DAC's MIM units drained its series node in the earlier runs and flattered settle and gain4, and these benches now run with a 10 TOhm shunt (doc/notes/trimdac-series-node-shunt.md). Gain at setting 4 reads 3.976 to 3.984, against 3.973 to 3.980 before, and the loop's margin 72.0 deg, against 70.9. The low-noise mode's coarse offset capacitor adds 104 fF on sum: settling at ss_cold went from 187.9 to 189.4 ns and the loop's margin from 72.0 to 72.2 deg.
 
-The channel run also prints the figures of the design review. Over the 41 channel runs the trim code lies between 17 and 28 (never 0 or 63), the untrimmed offset (offset_before_mv, read at the search line's first strobe on code 100000) between -18.5 and -4.0 mV, within 60% of the DAC's span, and offset_signed_mv between -1.51 and +2.20 mV with a mean of +0.23 mV. The trim ends 0 to 1 LSB above the comparator's threshold (see Logic), which is why the mean is positive. The one-line search reads out with less of its slow tail after phi_col rises than the offset line does, because its later strobes come 1.0 to 2.6 us after phi_col rises and the offset line's comes at 0.8 us, so it can end one code higher than the six-frame search (see Runs), and the trimmed offsets reach 0.4 mV further below zero and 1.0 mV further above it than before (-1.10 to +1.23 mV). The full-scale span at gain 1 is 0.755 to 0.769 V. The column source keeps at least 269 mV above saturation at the dark level (fs_hot, sample 2). After the power-up frame out stays between 1.05 and 1.95 V. Its top is a short kick of up to 0.15 V above vmid when Cin meets the column at the start of a reset read, and the lowest level is the full-scale pixel at gain 1.
+The channel run also prints the figures of the design review. Over the 41 channel runs the trim code lies between 17 and 28 (never 0 or 63), the untrimmed offset (offset_before_mv, read at the search line's first strobe on code 100000) between -18.7 and -4.2 mV, within 60% of the DAC's span, and offset_signed_mv between -0.82 and +1.92 mV with a mean of +0.29 mV. The trim ends 0 to 1 LSB above the comparator's threshold (see Logic), which is why the mean is positive. The one-line search reads out with less of its slow tail after phi_col rises than the offset line does, because its later strobes come 1.0 to 2.6 us after phi_col rises and the offset line's comes at 0.8 us, so it can end one code higher than the six-frame search (see Runs). The full-scale span at gain 1 is 0.755 to 0.769 V. The column source keeps at least 270 mV above saturation at the dark level (fs_hot, sample 2). After the power-up frame out stays between 1.05 and 1.94 V. Its top is a short kick of up to 0.15 V above vmid when Cin meets the column at the start of a reset read, and the lowest level is the full-scale pixel at gain 1.
+
+In low-noise mode at ff_hot (8 runs) the untrimmed offset at code 100000 lies between -26.3 and -18.5 mV with the coarse capacitor in place, the search ends on codes 11 to 16, and offset_signed_mv lies between -1.34 and +1.70 mV. out reaches 2.04 V, 0.10 V above the standard mode's top of 1.94 V, which is about the coarse capacitor's lift of 92 mV at the release. The same bench at the five corners (`make lownoise-records`, under Runs) meets all three rows at every corner, with codes 11 to 48.
 
 Only a last line of SIGNOFF PASS from `signoff run` signs the design off. Every row and part that is not met stands in [signoff/pending](signoff/pending) with its best figure and the reason, and CI prints that list after every run. The datasheet, with the error budget and the hold capacitor's sizing, is [doc/datasheet.md](doc/datasheet.md).
 
@@ -172,7 +178,7 @@ The tests build both layouts, run the unit tests of the measurement scripts and 
 
     make test
 
-On 8 cores the whole CI run takes 26 min 22 s, and `make test` inside it 26 min 4 s of wall time and 10,534 CPU-seconds (user 10,456 s and system 78 s, as bash's `time` prints them), against 27.1 minutes and about 11,200 CPU-seconds before the search took one frame. A 2-core machine needs at least 88 minutes for it. The channel run simulates 50.8 us where it simulated 88.75 us. On one run at tt each, side by side on this machine, it took 129 CPU-seconds against 191, and the 41 channel runs in CI took 119 to 144 s each against 170 to 200. That saving is smaller than the 100 to 115 s a run that the plan expected, and the new rows add about 330 CPU-seconds (trim_step at five corners, search_settle at ss_cold) and the new fault about 250.
+On 8 cores the whole CI run takes 27 min 21 s, and `make test` inside it 27 min 4 s of wall time and 11,212 CPU-seconds (user 11,135 s and system 77 s, as bash's `time` prints them), against 26 min 22 s and 10,534 CPU-seconds before low-noise mode. A 2-core machine needs at least 94 minutes for it. Low-noise mode adds 678 CPU-seconds in all, against about 900 in the architecture's section "CI time": its 8 channel runs at ff_hot took 136 to 153 s each (1,171 s) and the new logic fault a few seconds, while the 41 standard channel runs took 116 to 147 s each. The channel run simulates 50.8 us, where the six-frame search simulated 88.75 us. On one run at tt each, side by side on this machine, it took 129 CPU-seconds against 191.
 
 `make search-compare` runs the one-line search and the search on six fresh dark frames (bench/compare.toml, bench/channel_frames.sp) on the same netlists and seeds at tt, ss_cold and ff_hot over three samples each, and writes doc/search_compare.md. `make lownoise-records` runs the low-noise channel bench at all five corners over 8 fixed-seed samples each and writes doc/lownoise_records.md; CI runs it at ff_hot alone. `make gain-records` runs the settle bench at gains 1, 2, 4 and 8 in both read modes and the channel benches of both modes read at each gain after their gain-1 trim, at five corners without mismatch, and writes doc/gain_records.md. `make model` runs the model bench at one corner (CORNER=tt by default), `make model-records` at all five with its table and curves, and `make plots` writes the droop and settling plots of the datasheet. `make logic-bench`, `make logic-reset` and `make logic-flow` run the logic checks by themselves.
 
@@ -184,10 +190,12 @@ All runs are on this machine (8 cores). halim_pixel and halim_cdsamp are simulat
 
 | run | command | what it gave |
 |---|---|---|
-| CI | `.ci/run` on a clean clone of commit 1ec17a2, with an empty HOME and shared/ beside it | every figure under Results. `signoff run signoff/halim.toml` passed all 23 specification and project items in 1192 s (41 channel runs of 119 to 144 s each) and all six planted faults in 336 s, and ended in SIGNOFF PASS, as did halim_pixel and halim_cdsamp. The whole run took 26 min 22 s on 8 cores, and `make test` 10,534 CPU-seconds. An earlier CI run on commit c4ef327 failed on the model at sf_cold, whose read deck found no operating point with the larger DAC's series node floating; the deck now gives that node a DC path |
+| CI | `.ci/run` on a clean clone of commit 1692283, with an empty HOME and shared/ beside it | every figure under Results. `signoff run signoff/halim.toml` passed all 27 specification and project items in 1298 s (41 channel runs of 116 to 147 s each, 8 low-noise channel runs of 136 to 153 s) and all seven planted faults in 296 s, and ended in SIGNOFF PASS, as did halim_pixel and halim_cdsamp. The whole run took 27 min 21 s on 8 cores, and `make test` 11,212 CPU-seconds. The CI run before low-noise mode, on commit 1ec17a2, took 26 min 22 s and 10,534 CPU-seconds |
+| low-noise records | `make lownoise-records` on the tree committed as 1692283 (40 runs, about 14 minutes) | doc/lownoise_records.md: the low-noise channel at five corners over 8 samples each, every row met |
+| gain records | `make gain-records GAIN_JOBS=8` on the tree committed as 1692283; its settle runs were rerun with the committed settle deck after the first low-noise run at sf_cold and gain 8 stopped (design note "The settle deck in low-noise mode stopped at sf_cold and gain 8") | doc/gain_records.md: settling and the dark offset after a gain-1 trim at every gain in both modes, five corners, no mismatch |
 | channel run, before and after | `signoff sim signoff/halim.toml channel --corner tt --samples 0` on commits 87ac815 and 1ec17a2, side by side | 88.75 us simulated in 191 CPU-seconds (six-frame search, earlier DAC) against 50.8 us in 129 CPU-seconds |
 | search comparison | `make search-compare` on commit f940d45, with the 10 TOhm shunt that the channel decks now carry | doc/search_compare.md, below |
-| model records | `make model-records` on commit 1ec17a2 (its five corners one after another, then model/report.py) | doc/model_corners.md and the two model curves |
+| model records | the five corners of `make model-records` run side by side on the tree committed as 1692283, then model/report.py as that target runs it | doc/model_corners.md and the two model curves, both read modes |
 | plots | `make plots` on commit 1ec17a2 | doc/droop_time.png, doc/settle_step.png and doc/channel_out.png; the benches gave droop 0.0193 and 0.0128 mV (boosted, not) at ff_hot and settling 187.9 and 160.0 ns at ss_cold and tt |
 | droop sweep | `make droop-sweep HOLD_CAPACITOR=9` on commit 5479f00 (122 s) | doc/droop_sweep.md, doc/droop_temperature.png and doc/droop_hold_time.png, below |
 | records | `make records` on commit 5479f00, each line run once (9 min 31 s) | the table below |

@@ -97,7 +97,7 @@ Standard mode is the default, and the specification's rows are judged in it. Its
 | total | 0.627 to 0.633 | 0.473 to 0.478 | mV rms |
 | limit | 1 (noise), 0.6 (stretch) | 0.55 (project row noise_lownoise) | mV rms |
 
-The terms are from the noise bench at the five corners, all at 70 C, extracted pixel and amplifier (working tree before commit; the CI figures are under Electrical characteristics). In standard mode the two hold samples are listed as one each, 2^-1/2 of the bench's hold term. The model gives the same split at each corner's own temperature (model_corners.md): read noise at gain 1 falls from 102 to 77 e- rms at tt and the dynamic range rises by 2.5 dB at every gain.
+The terms are from the noise bench at the five corners, all at 70 C, extracted pixel and amplifier (CI run on commit 1692283). In standard mode the two hold samples are listed as one each, 2^-1/2 of the bench's hold term. The model gives the same split at each corner's own temperature (model_corners.md): read noise at gain 1 falls from 102 to 77 e- rms at tt and the dynamic range rises by 2.5 dB at every gain.
 
 The cost is an offset. The signal sample still carries the turn-off step and the NMOS follower's shift with it, and the rewrite no longer does, so at code 100000 the dark output sits 73 to 112 mV below vmid over the five corners (extracted pixel), beyond the fine DAC's span of about +/-37 mV. A coarse offset capacitor of four 25.9 fF units on sum, inside halim_trimdac, steps from vmid to vss at the release in low-noise mode and lifts out by about 92 mV at gain 1. In standard mode its plate rests on vss, where it still loads sum. The 104 fF moved settling at gain 4 at ss_cold from 188 to 189 ns and the amplifier's noise term by about 1 uV. The turn-off step also differs from pixel to pixel, and in low-noise mode nothing cancels that part, so it is a fixed-pattern offset that the channel's single trim code cannot remove.
 
@@ -147,27 +147,31 @@ Minimum and maximum are over the five corners and their mismatch samples, typica
 
 | parameter | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|
-| readout gain at gain 1, pd to out, 8 mismatch samples a corner | 0.953 | 0.964 | 0.972 | V/V | 0.70 to 1.00 | CI, channel bench, extracted |
-| offset after trim at gain 1, magnitude, 41 runs | 0.00 | 0.46 | 2.20 | mV | 5 | CI, channel bench, extracted |
+| readout gain at gain 1, pd to out, 8 mismatch samples a corner | 0.955 | 0.964 | 0.973 | V/V | 0.70 to 1.00 | CI, channel bench, extracted |
+| offset after trim at gain 1, magnitude, 41 runs | 0.03 | 0.49 | 1.92 | mV | 5 | CI, channel bench, extracted |
 | supply current, analog and logic | 207 | 287 | 400 | uA | 300 at tt | CI, channel bench, extracted |
 | hold droop over 1 ms at 70 C | 0.010 | 0.019 | 0.019 | mV | 5 | CI, droop bench, extracted pixel |
 | amplifier gain at setting 4, column to out | 3.976 | 3.980 | 3.984 | V/V | 3.92 to 4.08 | CI, gain bench, extracted |
-| settling of a 1 V step at gain 4 to 1 mV | 133 | 160 | 188 | ns | 200 | CI, settle bench, extracted |
-| INL at gain 1 over 0.8 V at pd | 0.50 | 0.60 | 0.67 | % | 1 | CI, inl bench, extracted |
+| settling of a 1 V step at gain 4 to 1 mV | 134 | 161 | 189 | ns | 200 | CI, settle bench, extracted |
+| INL at gain 1 over 0.8 V at pd | 0.49 | 0.50 | 0.67 | % | 1 | CI, inl bench, extracted |
 | noise at pd, gain 1, 70 C (estimate from .noise) | 0.627 | 0.630 | 0.633 | mV rms | 1 | CI, noise bench, extracted |
-| loop phase margin, four gains and reset | 72.0 | 74.9 | 76.0 | deg | 60 | CI, loop bench, extracted |
+| noise at pd in low-noise mode, gain 1, 70 C (estimate) | 0.473 | 0.474 | 0.478 | mV rms | 0.55 (own row) | CI, noise bench, extracted |
+| loop phase margin, four gains and reset | 72.2 | 75.1 | 76.2 | deg | 60 | CI, loop bench, extracted |
 | bias start-up, vbt included | 2.6 | 3.2 | 4.1 | us | 10 | CI, startup bench, schematic bias with extracted loads |
 | comparator offset sigma, 30 samples | 0.62 | 0.70 | 0.90 | mV | 1 at tt | CI (tt) and make records (ss_cold, ff_hot), schematic |
-| model against transistors, gain at setting 4 | 0.0003 | 0.047 | 0.131 | % | 1 | CI, model bench, extracted |
+| model against transistors, gain at setting 4 | 0.007 | 0.053 | 0.075 | % | 1 | CI, model bench, extracted |
 | conversion gain at pd | 5.68 | 5.68 | 5.69 | uV/e- | | model |
 | full well, gain 1 (0.8 V at pd) | 140.6 | 140.7 | 140.9 | ke- | | model |
 | full well, gain 8 (1 V at out) | 22.8 | 22.8 | 23.0 | ke- | | model |
 | read noise, gain 1, at the corner's temperature | 97 | 102 | 110 | e- rms | | model |
+| read noise, gain 1, low-noise mode | 73 | 77 | 83 | e- rms | | model |
 | dynamic range, gain 1 | 62.1 | 62.8 | 63.2 | dB | | model |
-| dynamic range, gain 8 | 46.6 | 47.1 | 47.6 | dB | | model |
+| dynamic range, gain 1, low-noise mode | 64.6 | 65.2 | 65.7 | dB | | model |
+| dynamic range, gain 8 | 46.5 | 47.1 | 47.5 | dB | | model |
+| dynamic range, gain 8, low-noise mode | 49.1 | 49.7 | 50.1 | dB | | model |
 | trim step at gain 1 | 1.169 | 1.175 | 1.183 | mV | | CI, trimstep bench, amplifier extracted, DAC schematic |
 | trim span about code 100000, code 0 and code 63 | +37.4, -36.2 | +37.6, -36.4 | +37.9, -36.7 | mV | | CI, trimstep bench |
-| trim code change in line against the release | 0 | 0.005 | 0.011 | % | 2 (own row) | CI, trimstep bench |
+| trim code change in line against the release | 0 | 0.003 | 0.085 | % | 2 (own row) | CI, trimstep bench |
 | preamp settling at each strobe of the search line, ss_cold | | | 0.025 | LSB | 0.25 (own row) | CI, searchsettle bench |
 | power-up to a trimmed channel, 128 rows, 7.5 us line, from a settled bias | | 979 | | us | | model |
 
@@ -219,7 +223,7 @@ Each figure is split among the blocks that make it. The block figures come from 
 | photodiode and reset switch | two hard resets, 2 kT/C on 28 fF | 542 | 580 | uV rms |
 | pixel | NMOS follower and sample switch, two samples on the hold capacitor | 133 | 149 | uV rms |
 | pixel and column | PMOS follower and column source, sampled on Cin | 91 | 102 | uV rms |
-| charge amplifier | OTA and reset, at the output | 133 | 149 | uV rms |
+| charge amplifier | OTA and reset, at the output | 134 | 149 | uV rms |
 | total, model | | 581 | 625 | uV rms |
 | total, noise bench (every corner at 70 C) | | 629 | 633 | uV rms |
 
@@ -260,8 +264,8 @@ halim_ctrl is synthesised and routed by the kit's stock OpenROAD flow (scripts/l
 
 | corner | Liberty | setup slack | hold slack |
 |---|---|---|---|
-| slow, 1.08 V, 125 C | sg13g2_stdcell_slow_1p08V_125C | 11.31 ns | 0.258 ns |
-| fast, 1.32 V, -40 C | sg13g2_stdcell_fast_1p32V_m40C | 11.60 ns | 0.079 ns |
+| slow, 1.08 V, 125 C | sg13g2_stdcell_slow_1p08V_125C | 9.739 ns | 0.261 ns |
+| fast, 1.32 V, -40 C | sg13g2_stdcell_fast_1p32V_m40C | 10.931 ns | 0.080 ns |
 
 The routed block has no detailed-route violations. The self-checking testbench (bench/logic/halim_ctrl_tb.sv) runs every one of the 64 codes, offsets beyond both ends, the discarded line, the forced gain and its decode, power-up in either mode, mode changes both ways, a return to a mode that has its code and mode changes in mid-search, checks at every clock edge that trim never shows the other mode's code, and ends with no failure. The Icarus reset test finds no unknown output after reset with the mode pin at either level. Clock-tree synthesis runs without dummy loads, whose undriven outputs the timing check refused as unannotated (design note "Clock-tree dummy loads left unannotated drivers"); the block holds 21 flip-flops, a code and a valid flag for each mode among them.
 
@@ -269,9 +273,11 @@ The routed block has no detailed-route violations. The self-checking testbench (
 
 | run | command | what it gave |
 |---|---|---|
-| CI | `.ci/run` on a clean clone of commit 1ec17a2 | every transistor row above, extracted pixel and amplifier |
+| CI | `.ci/run` on a clean clone of commit 1692283 | every transistor row above, extracted pixel and amplifier, and the low-noise noise split |
+| low-noise records | `make lownoise-records` on the tree committed as 1692283 | the low-noise channel table under Read modes |
+| gain records | `make gain-records` on the tree committed as 1692283 | settling and offset at each gain in both modes |
 | search comparison | `make search-compare` on commit f940d45 | the search line against the six-frame search (README, Runs) |
-| model records | `make model-records` on commit 1ec17a2 | the model rows, model_corners.md and the two curves |
+| model records | the five corners of `make model-records` on the tree committed as 1692283 | the model rows, model_corners.md and the two curves |
 | records | `make records` on commit 5479f00 | comparator sigma at ss_cold and ff_hot, the 1 ms hold, the leakage paths on the pixel schematic |
 | droop sweep | `make droop-sweep HOLD_CAPACITOR=9` on commit 5479f00 | droop_sweep.md and its two plots, extracted pixel |
 | leakage paths, extracted | `signoff sim bench/records.toml leak_paths --corner ff_hot --at devices=0 --at hold_capacitor=9 --at hold_dark=1.1124 --at hold_bright=0.18456 --at boost=0.3961` on commit 5479f00 | the extracted rows of the leakage table |
@@ -279,4 +285,4 @@ The routed block has no detailed-route violations. The self-checking testbench (
 
 ![settling step](settle_step.png)
 
-The plot is the settle bench at ss_cold and tt (`make plots`, extracted pixel and amplifier). The model's settling time, a slew followed by the column's and the amplifier's time constants, is 114 to 156 ns over the corners, 14 to 17% below the bench, because it treats both as first-order stages and does not carry the slow tail that the plot shows after the first 200 ns.
+The plot is the settle bench at ss_cold and tt (`make plots`, extracted pixel and amplifier). The model's settling time, a slew followed by the column's and the amplifier's time constants, is 115 to 158 ns over the corners (model records), 14 to 18% below the bench in the CI run on commit 1692283, because it treats both as first-order stages and does not carry the slow tail that the plot shows after the first 200 ns.
