@@ -15,6 +15,14 @@ Charge amplifier settling for a 1 V output step at gain 4 (gain_code selects ano
 .param pd_level=1.36 plate_low=0.3 plate_high=0.57 t0=0.2u
 .param gain_code=2 lownoise=0
 
+* reselect = 1 times the read as the line does: the row is deselected through
+* the rewrite at 1.15 us, the plate steps at 2.75 us and the row is selected
+* again at 3.05 us, 0.3 us before phi_col rises.
+.param reselect=0
+.param t_plate = {reselect == 1 ? t0+2.75u : t0+1u}
+.param t_phi_col = {reselect == 1 ? t0+3.35u : t0+2u}
+.param t_row_off = {t_phi_col + 1u}
+
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
 vmid_src vmid_in 0 1.8
@@ -27,9 +35,14 @@ xbias vdd 0 vbn vbl vbp vbnc vbpc vbt halim_bias
 * rs_n low at 0, phi_rst low at 0.6, phi_col low at 0.65, plate step at 1.0,
 * phi_col high at 2.0, rs_n high at 3.0 (us after t0). phi_rst and phi_col are
 * already high at the operating point, because sum has no DC path otherwise.
-vrs rs_in 0 pwl(0 {vdd} {t0} {vdd} {t0+2n} 0 {t0+3u} 0 {t0+3u+2n} {vdd})
+.if (reselect == 1)
+vrs rs_in 0 pwl(0 {vdd} {t0} {vdd} {t0+2n} 0 {t0+1.15u} 0 {t0+1.15u+2n} {vdd}
++ {t0+3.05u} {vdd} {t0+3.05u+2n} 0 {t_row_off} 0 {t_row_off+2n} {vdd})
+.else
+vrs rs_in 0 pwl(0 {vdd} {t0} {vdd} {t0+2n} 0 {t_row_off} 0 {t_row_off+2n} {vdd})
+.endif
 rrs rs_in rs_n 1k
-vphi_col col_ph_in 0 pwl(0 {vdd} {t0+0.65u} {vdd} {t0+0.65u+2n} 0 {t0+2u} 0 {t0+2u+2n} {vdd})
+vphi_col col_ph_in 0 pwl(0 {vdd} {t0+0.65u} {vdd} {t0+0.65u+2n} 0 {t_phi_col} 0 {t_phi_col+2n} {vdd})
 rphi_col col_ph_in phi_col 1k
 vphi_rst rst_ph_in 0 pwl(0 {vdd} {t0+0.6u} {vdd} {t0+0.6u+2n} 0)
 rphi_rst rst_ph_in phi_rst 1k
@@ -39,8 +52,8 @@ rphi_rst rst_ph_in phi_rst 1k
 * level, and the plate then rises to its readout level.
 vsh sh_in 0 pwl(0 {vdd} 50n {vdd} 52n 0)
 rsh sh_in sh 1k
-vplate plate_in 0 pwl(0 0 0.1u 0 0.102u {plate_low} {t0+1u} {plate_low}
-+ {t0+1u+2n} {plate_low + (plate_high - plate_low) * 4 / pow(2, gain_code)})
+vplate plate_in 0 pwl(0 0 0.1u 0 0.102u {plate_low} {t_plate} {plate_low}
++ {t_plate+2n} {plate_low + (plate_high - plate_low) * 4 / pow(2, gain_code)})
 rplate plate_in plate 1k
 vrst_pix rst_pix_in 0 0
 rrst_pix rst_pix_in rst 1k
@@ -86,13 +99,16 @@ xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd 0 halim_trimdac
 * rs_n's fall with a time step too small on vmid, so low-noise mode takes at
 * most 0.5 ns (doc/notes/settle-lownoise-timestep.md). Standard mode keeps 1 ns.
 .csparam lownoise_flag = {lownoise}
+.csparam t_stop = {t_row_off}
+.csparam t_final = {t_row_off - 50n}
+.csparam t_edge = {t_phi_col}
 .control
 set num_threads=1
 save v(out) v(col) v(phi_col) v(vdd)
 if lownoise_flag > 0.5
-  tran 0.5n 3.2u 0 0.5n
+  tran 0.5n $&t_stop 0 0.5n
 else
-  tran 0.5n 3.2u 0 1n
+  tran 0.5n $&t_stop 0 1n
 end
 
 * LEVELS
@@ -104,8 +120,8 @@ let edge = -1
 let last = -1
 meas tran col_before find v(col) at=0.84u
 meas tran out_before find v(out) at=0.84u
-meas tran col_after find v(col) at=3.15u
-meas tran out_after find v(out) at=3.15u
+meas tran col_after find v(col) at=$&t_final
+meas tran out_after find v(out) at=$&t_final
 let phi_col_fraction = v(phi_col) / v(vdd)
 meas tran edge when phi_col_fraction=0.5 rise=1
 let levels = vector(4)
@@ -125,7 +141,7 @@ end
 * SETTLING
 * The final value is taken 50 ns before rs_n rises.
 let error = abs(v(out) - out_after)
-meas tran last when error=1m cross=last from=2.2u
+meas tran last when error=1m cross=last from=$&t_edge
 if last < 0
   echo "error: output never leaves the 1 mV band"
   quit 1
