@@ -35,7 +35,7 @@ The plan was reviewed against the specification before design work started, once
    * - R5
      - The CI time did not add up, because 40 mismatch runs of the whole channel took most of it.
      - minor
-     - Trim and function share one channel bench (41 runs) that starts from a settled bias and uses a 3 us line.
+     - Trim and function share one channel bench (41 runs) that starts from a settled bias and uses a 4.35 us line.
      - Timed channel runs per corner and a timed whole sign-off run are recorded in the README.
    * - R6
      - A 1 us global sample cannot pull a 1 pF hold node from the reset level down to a bright level with a 1 uA load at ss_cold. It ends 10 to 30 mV short (1.5 to 4% INL).

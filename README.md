@@ -64,7 +64,7 @@ Every figure below comes from the CI run on commit 1692283 listed under Runs, wi
 | settling at gain 4 to 1 mV | at most 200 ns | 134.5 to 189.4 ns | ss_cold |
 | INL at gain 1 | at most 1% | 0.49 to 0.67% | ff_hot |
 | noise at the photodiode at 70 C, estimate | at most 1 mV rms | 0.627 to 0.633 mV rms | ff_hot |
-| loop phase margin, four gains and reset | at least 60 deg | 72.2 deg | fs_hot |
+| loop phase margin, four gains and reset with the column switch closed | at least 60 deg | 72.2 deg | fs_hot |
 | bias start-up | at most 10 us | 2.6 to 4.1 us | ss_cold |
 | comparator offset sigma, 30 samples (schematic) | at most 1 mV | 0.70 mV | tt |
 | model against transistors, gain at setting 4 | at most 1% | 0.0066 to 0.075% | fs_hot |

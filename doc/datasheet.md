@@ -53,6 +53,8 @@ A frame resets every photodiode, exposes it and samples all pixels together.
 | + 0.1 | plate to 0.4 V (the boost) |
 | + 0.1 | rst high until the row's rewrite |
 
+In standard mode the rewrite integrates light between rst falling and sh falling, so light that stays on during the read lowers each row's output by that time as a share of the exposure. Keep the light off from the end of the exposure until the last row is read, or make the exposure long against that time. Low-noise mode, which samples the rewrite under reset, is much less affected.
+
 Each row is then read in a line. Benches use a 4.35 us line; a 128-row frame pads it to 7.5 us.
 
 | time in line (us) | event |
@@ -136,7 +138,7 @@ In low-noise mode the settle bench switches the coarse capacitor but reads the p
 | plate readout level | | 0.4 | | V |
 | photodiode capacitance (bench model) | 25 | | | fF |
 | load on out | | 1 pF and the comparator | | |
-| line time (benches) | 3 | 4.35 | 7.5 | us |
+| line time | 4.35 (benches) | | 7.5 | us |
 | logic clock (flow constraint) | | | 50 | MHz |
 
 The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, passives wcs), ff_hot (3.6 V, 70 C, passives bcs), sf_cold (3.6 V, vddl 1.08 V, 0 C) and fs_hot (3.0 V, 70 C).
@@ -156,7 +158,7 @@ Minimum and maximum are over the five corners and their mismatch samples, typica
 | INL at gain 1 over 0.8 V at pd | 0.49 | 0.50 | 0.67 | % | 1 | CI, inl bench, extracted |
 | noise at pd, gain 1, 70 C (estimate from .noise) | 0.627 | 0.630 | 0.633 | mV rms | 1 | CI, noise bench, extracted |
 | noise at pd in low-noise mode, gain 1, 70 C (estimate) | 0.473 | 0.474 | 0.478 | mV rms | 0.55 (own row) | CI, noise bench, extracted |
-| loop phase margin, four gains and reset | 72.2 | 75.1 | 76.2 | deg | 60 | CI, loop bench, extracted |
+| loop phase margin, four gains and reset with the column switch closed | 72.2 | 75.1 | 76.2 | deg | 60 | CI, loop bench, extracted |
 | bias start-up, vbt included | 2.6 | 3.2 | 4.1 | us | 10 | CI, startup bench, schematic bias with extracted loads |
 | comparator offset sigma, 30 samples | 0.62 | 0.70 | 0.90 | mV | 1 at tt | CI (tt) and make records (ss_cold, ff_hot), schematic |
 | model against transistors, gain at setting 4 | 0.007 | 0.053 | 0.075 | % | 1 | CI, model bench, extracted |
@@ -174,6 +176,8 @@ Minimum and maximum are over the five corners and their mismatch samples, typica
 | trim code change in line against the release | 0 | 0.003 | 0.085 | % | 2 (own row) | CI, trimstep bench |
 | preamp settling at each strobe of the search line, ss_cold | | | 0.025 | LSB | 0.25 (own row) | CI, searchsettle bench |
 | power-up to a trimmed channel, 128 rows, 7.5 us line, from a settled bias | | 979 | | us | | model |
+
+In reset with the column switch open, as between lines, the feedback factor is near 1 and the margin falls below 60 deg; the loop stays stable.
 
 The model's table at every corner and gain is in [model_corners.md](model_corners.md).
 
