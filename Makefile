@@ -139,7 +139,7 @@ GAIN_JOBS ?= 4
 GAIN_RECORDS := signoff sim bench/gain_records.toml
 gain-records: rtl venv gds
 	@failed=; for corner in $(GAIN_CORNERS); do \
-	  $(GAIN_RECORDS) gain_settle --corner $$corner --at gain_code=0,1,2,3 --at lownoise=0,1 \
+	  $(GAIN_RECORDS) gain_settle --corner $$corner --at gain_code=0,1,2,3 --at lownoise=0,1 --at reselect=1 \
 	    -j $(GAIN_JOBS) --out build/gain-records-$$corner/settle || failed="$$failed $$corner"; \
 	  $(GAIN_RECORDS) gain_offset gain_offset_lownoise --corner $$corner --samples 0 --at gain_code=0,1,2,3 \
 	    -j $(GAIN_JOBS) --out build/gain-records-$$corner/offset || failed="$$failed $$corner"; \

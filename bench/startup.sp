@@ -36,10 +36,11 @@ xcpd1 pd1 0 cparasitic c=25f
 * MIRROR PROBES
 * A copy of the diode that sets each bias line, drain held at 1.5 V, carries the
 * current that is compared: xmn1 (vbn), xmp2 (vbp), xmn5 (vbl), xmn3 (vbnc),
-* xmp4 (vbpc) and one 0.5/5 um unit of xmp6 (vbt), which is the pixel
-* trickle. Each probe is compared with its twin on the reference, so its width
-* does not matter, but its length should follow the diode's.
-.subckt startup_probes vdd vbn vbl vbp vbnc vbpc vbt
+* xmp4 (vbpc), one 0.5/5 um unit of xmp6 (vbt), which is the pixel trickle,
+* and halim_cdsamp's xmcdio (vbcol), which sets the column source. Each probe
+* is compared with its twin on the reference, so its width does not matter,
+* but its length should follow the diode's.
+.subckt startup_probes vdd vbn vbl vbp vbnc vbpc vbt vbcol
 xmn dn vbn 0 0 sg13_hv_nmos w=2u l=2u
 vmn dn 0 1.5
 xmp dp vbp vdd vdd sg13_hv_pmos w=8u l=2u
@@ -52,6 +53,8 @@ xmpc dpc vbpc vdd vdd sg13_hv_pmos w=1u l=13u
 vmpc dpc 0 1.5
 xmt dt vbt vdd vdd sg13_hv_pmos w=0.5u l=5u
 vmt dt 0 1.5
+xmc dc vbcol vdd vdd sg13_hv_pmos w=4u l=2u
+vmc dc 0 1.5
 .ends startup_probes
 
 * REFERENCE INSTANCE
@@ -62,7 +65,7 @@ vmid_ref mid_ref_in 0 1.8
 rmid_ref mid_ref_in vmid_ref 100
 xref vdd_ref 0 vbn_ref vbl_ref vbp_ref vbnc_ref vbpc_ref vbt_ref halim_bias
 xload_ref vdd_ref vbn_ref vbl_ref vbp_ref vbnc_ref vbpc_ref vbt_ref vmid_ref startup_load
-xprobe_ref vdd_ref vbn_ref vbl_ref vbp_ref vbnc_ref vbpc_ref vbt_ref startup_probes
+xprobe_ref vdd_ref vbn_ref vbl_ref vbp_ref vbnc_ref vbpc_ref vbt_ref xload_ref.xamp.vbcol startup_probes
 ikick 0 vbn_ref pwl(0 5u 2u 5u 2.01u 0)
 
 * FAST RAMP
@@ -73,7 +76,7 @@ vmid_fast mid_fast_in 0 pwl(0 0 1u 0 2u 1.8)
 rmid_fast mid_fast_in vmid_fast 100
 xfast vdd_fast 0 vbn_fast vbl_fast vbp_fast vbnc_fast vbpc_fast vbt_fast halim_bias
 xload_fast vdd_fast vbn_fast vbl_fast vbp_fast vbnc_fast vbpc_fast vbt_fast vmid_fast startup_load
-xprobe_fast vdd_fast vbn_fast vbl_fast vbp_fast vbnc_fast vbpc_fast vbt_fast startup_probes
+xprobe_fast vdd_fast vbn_fast vbl_fast vbp_fast vbnc_fast vbpc_fast vbt_fast xload_fast.xamp.vbcol startup_probes
 
 * SLOW RAMP
 vslow slow_in 0 pwl(0 0 1u 0 101u {vdd})
@@ -82,13 +85,13 @@ vmid_slow mid_slow_in 0 pwl(0 0 1u 0 101u 1.8)
 rmid_slow mid_slow_in vmid_slow 100
 xslow vdd_slow 0 vbn_slow vbl_slow vbp_slow vbnc_slow vbpc_slow vbt_slow halim_bias
 xload_slow vdd_slow vbn_slow vbl_slow vbp_slow vbnc_slow vbpc_slow vbt_slow vmid_slow startup_load
-xprobe_slow vdd_slow vbn_slow vbl_slow vbp_slow vbnc_slow vbpc_slow vbt_slow startup_probes
+xprobe_slow vdd_slow vbn_slow vbl_slow vbp_slow vbnc_slow vbpc_slow vbt_slow xload_slow.xamp.vbcol startup_probes
 
 .control
 set num_threads=1
 save vdd_fast vdd_slow
 foreach ramp ref fast slow
-  foreach line n p l nc pc t
+  foreach line n p l nc pc t c
     save v.xprobe_{$ramp}.vm{$line}#branch
   end
 end
@@ -98,10 +101,10 @@ let t90_fast = 1u + 0.9 * 1u
 let t90_slow = 1u + 0.9 * 100u
 
 * REFERENCE CURRENTS
-let references = vector(6)
-compose floors values 0.1u 0.1u 0.1u 0.1u 0.1u 10n
+let references = vector(7)
+compose floors values 0.1u 0.1u 0.1u 0.1u 0.1u 10n 0.1u
 let index = 0
-foreach line n p l nc pc t
+foreach line n p l nc pc t c
   let current = abs(i(v.xprobe_ref.vm{$line}))
   let average = -1
   meas tran average avg current from=130u to=140u
@@ -130,11 +133,11 @@ end
 * within one 20 ns step. A line still outside the band at the end of the run is
 * given the run length. No meas is used here, because a bias that never starts
 * must still give a figure.
-let settle_fast = vector(6)
-let settle_slow = vector(6)
+let settle_fast = vector(7)
+let settle_slow = vector(7)
 foreach ramp fast slow
   let index = 0
-  foreach line n p l nc pc t
+  foreach line n p l nc pc t c
     let error = abs(abs(i(v.xprobe_{$ramp}.vm{$line})) - references[index]) / references[index]
     let outside = error gt 0.02
     let settle = (vecmax(time * outside) - t90_{$ramp}) * 1e6
@@ -160,8 +163,9 @@ let settle_vbl_us = settle_lines[2]
 let settle_vbnc_us = settle_lines[3]
 let settle_vbpc_us = settle_lines[4]
 let settle_vbt_us = settle_lines[5]
+let settle_vbcol_us = settle_lines[6]
 print ref_ua trickle_ref_na
-print settle_vbn_us settle_vbp_us settle_vbl_us settle_vbnc_us settle_vbpc_us settle_vbt_us
+print settle_vbn_us settle_vbp_us settle_vbl_us settle_vbnc_us settle_vbpc_us settle_vbt_us settle_vbcol_us
 print settle_fast_us settle_slow_us settle_us
 .endc
 .end

@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 # Width and length in um as in spice/halim_cdsamp.spice, then the fingers drawn.
 # LVS merges parallel fingers, so only the total width has to match.
 SIZES = {
-    "mcol": (48, 2, 6),
+    "mcol": (48, 2, 6), "mcref": (2, 4, 1), "mcdio": (4, 2, 1),
     "mip_col": (2, 0.45, 1), "min_col": (1, 0.45, 1),
     "mip_rst": (2, 0.45, 1), "min_rst": (1, 0.45, 1),
     "mip_g0": (2, 0.45, 1), "min_g0": (1, 0.45, 1),
@@ -34,6 +34,7 @@ SIZES = {
 }
 UNIT = 12.91    # side of a Cin or Cf unit
 DECAP = 40.0    # side of a bias decoupling capacitor
+COLUMN_DECAP = 30.0   # side of the column source line's capacitor
 
 BANK = 66.0     # width of the switch bank, left of the amplifier
 PITCH = 18.0    # unit pitch in the capacitor array
@@ -263,12 +264,12 @@ def build():
     xb = 6 * PITCH + 14.0          # left edge of the device rows
     # A net that both neighbouring rows use gets one track near each of them. Supply
     # tracks shield out, col and the folding nodes from their neighbours: out or col
-    # next to vbp kicks the column source, which costs hundreds of ns of settling.
+    # next to vbp or vbcol kicks the column source, which costs hundreds of ns of settling.
     shared = ["phi_col", "phi_col_n", "phi_rst", "phi_rst_n", "gsel0", "gsel0_n",
               "gsel1", "gsel1_n", "gsel2", "gsel2_n"]
     channels = {
         "c0": ["vss", "colin"],
-        "cl": shared + ["col", "vdd", "vbp", "vdd"] + shared + ["col"],
+        "cl": shared + ["col", "vdd", "vbcol", "vdd", "vbn", "vdd"] + shared + ["col"],
         "cs": ["vdd", "colin", "vbn", "vmid", "tail"],
         "c1": ["vss", "vdd"] + shared[2:] + ["top1", "top2", "top4", "vss", "out", "vdd",
                                             "fold_left", "vss", "fold_right",
@@ -303,6 +304,9 @@ def build():
                ("min_g1", "n", "up", ("gsel1", "gsel1_n", "vss")),
                ("min_g2", "n", "up", ("gsel2", "gsel2_n", "vss")),
                ("msw_coln", "n", "up", ("phi_col", "col", "colin")),
+               ("tap", "n", "down", "vss"),
+               "|", "|",  # keeps the drain connector clear of xmcol's gate connector
+               ("mcref", "n", "up", ("vbn", "vbcol", "vss")),
                ("tap", "n", "down", "vss")],
         "l1": [("tap", "p", "up", "vdd"),
                ("mip_col", "p", "down", ("phi_col", "phi_col_n", "vdd")),
@@ -312,7 +316,9 @@ def build():
                ("mip_g2", "p", "down", ("gsel2", "gsel2_n", "vdd")),
                ("msw_colp", "p", "down", ("phi_col_n", "col", "colin")),
                ("tap", "p", "up", "vdd"),
-               ("mcol", "p", "down", ("vbp", "col", "vdd")),
+               ("mcol", "p", "down", ("vbcol", "col", "vdd")),
+               ("tap", "p", "up", "vdd"),
+               ("mcdio", "p", "down", ("vbcol", "vbcol", "vdd")),
                ("tap", "p", "up", "vdd")],
         "r1": [("tap", "n", "up", "vss"),
                ("mg1_sn", "n", "up", ("gsel0", "top1", "sum")),
@@ -458,6 +464,20 @@ def build():
         reach[t] = max(reach.get(t, 0), x0 + DECAP / 2 + 1.0)
         if bottom_net == "vbp":
             shield(x0, y0, x0 + DECAP / 2, t)
+
+    # COLUMN SOURCE LINE DECOUPLING
+    # Over the switch bank, below the sum line. The bottom plate sits on vdd and
+    # shields the vbcol top plate from the col and phase tracks under it.
+    t = tracks["vbcol"][0]
+    x0, y0 = xb + 2.0, t - COLUMN_DECAP / 2
+    place("cmim", {"w": "%gu" % COLUMN_DECAP, "l": "%gu" % COLUMN_DECAP}, x0, y0)
+    island = x0 + COLUMN_DECAP + 0.6 + 1.5
+    rect("tm1", x0 + COLUMN_DECAP - 3.0, t - 0.82, island + 0.82, t + 0.82)
+    stack(island, t, "m3", "tm1", 0.8, 0.8)
+    reach[t] = max(reach.get(t, 0), island + 0.4)
+    t = [t for t in tracks["vdd"] if y0 + 1.0 < t < y0 + COLUMN_DECAP - 1.0][0]
+    stack(x0 + COLUMN_DECAP / 2, t, "m3", "m5", 2.0, 0.6)
+    reach[t] = max(reach.get(t, 0), x0 + COLUMN_DECAP / 2 + 1.0)
 
     # TRACKS
     for ys in tracks.values():

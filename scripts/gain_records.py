@@ -16,16 +16,20 @@ SETTLE_BENCH = "gain_settle"
 OFFSET_BENCHES = {"gain_offset": "standard", "gain_offset_lownoise": "low-noise"}
 SETTLE_FIGURES = ("settle_ns", "out_step_v")
 
-RUN = re.compile(r"^(?P<corner>\w+?)_gain_code_(?P<code>\d+)(?:\.0)?(?:_lownoise_(?P<lownoise>\d+)(?:\.0)?)?$")
+RUN = re.compile(r"^(?P<corner>\w+?)_gain_code_(?P<code>\d+)(?:\.0)?(?:_lownoise_(?P<lownoise>\d+)(?:\.0)?)?"
+                 r"(?:_reselect_(?P<reselect>\d+)(?:\.0)?)?$")
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|\bfailed!", re.I)
 
 
 def run_key(name, with_mode):
-    """(corner, gain) from a run folder's name, and the mode where the settle deck set it."""
+    """(corner, gain) from a run folder's name, and the mode where the settle deck set it.
+    The settle runs must read the row as the line does (reselect 1)."""
     match = RUN.match(name)
-    if not match or bool(match["lownoise"]) != with_mode:
+    if not match or bool(match["lownoise"]) != with_mode or bool(match["reselect"]) != with_mode:
         raise measure.MeasureError(f"unexpected run folder {name}")
+    if with_mode and match["reselect"] != "1":
+        raise measure.MeasureError(f"run folder {name}: the settle run must reselect the row as the line does")
     code = int(match["code"])
     if code >= len(GAINS):
         raise measure.MeasureError(f"run folder {name}: gain_code {code} is out of range")
@@ -171,9 +175,10 @@ def document(corners, folders):
         "",
         "# Settling and dark offset at every gain",
         "",
-        "Settling is read on bench/settle.sp, which steps the output by about 1 V at every gain "
-        "because the plate step is scaled by 4 / gain. The time runs from phi_col rising to the "
-        "output's last crossing of a 1 mV band around its final value.",
+        "Settling is read on bench/settle.sp with reselect = 1, so the row is deselected through "
+        "the rewrite and selected again 0.3 us before phi_col rises, as in the line. The output "
+        "steps by about 1 V at every gain because the plate step is scaled by 4 / gain. The time "
+        "runs from phi_col rising to the output's last crossing of a 1 mV band around its final value.",
         "",
         "Low-noise mode in that deck only switches the trim DAC's coarse offset capacitor. The pixel "
         "is read as in standard mode, so nothing cancels the capacitor's lift, and the output waits "

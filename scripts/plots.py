@@ -20,6 +20,8 @@ HOLD_START = 20e-6     # hold window of the droop bench
 HOLD_END = 1020e-6
 SETTLE_FROM = 2.2e-6   # settling search and final value of the settle bench
 SETTLE_FINAL = 3.15e-6
+LINE_SETTLE_FROM = 3.55e-6   # the same with reselect = 1, as the line reads
+LINE_SETTLE_FINAL = 4.5e-6
 SETTLE_BAND = 1e-3
 
 LEVELS = ("dark", "mid", "full")
@@ -161,9 +163,12 @@ def run(command, cwd, log=None, env=None):
     return seconds
 
 
-def signoff_sim(bench, corner):
+def signoff_sim(bench, corner, at=()):
     out = OUT / f"{bench}-{corner}"
-    run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)], ROOT)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    for setting in at:
+        command += ["--at", setting]
+    run(command, ROOT)
     folders = sorted(path.parent for path in (ROOT / out / "spec" / bench).glob("*/run.sp"))
     if len(folders) != 1:
         raise PlotError(f"{out}: expected one run folder of {bench}, found {len(folders)}")
@@ -295,12 +300,13 @@ def droop_plot(png, corner="ff_hot"):
 def settle_plot(png, corners=("ss_cold", "tt")):
     runs = []
     for corner in corners:
-        out, folder = signoff_sim("settle", corner)
+        out, folder = signoff_sim("settle", corner, at=["reselect=1"])
         check_extracted(folder, ["halim_pixel", "halim_cdsamp"])
         waves, values = rerun(out, folder, "settle", SETTLE_VECTORS, ["settle_ns"])
         time, output = waves["time"], waves["v(out)"]
         edge = rising_edge(time, waves["v(phi_col)"] / waves["v(vdd)"], 0.5)
-        settled = settle_ns(time, output, waves["v(phi_col)"], waves["v(vdd)"])
+        settled = settle_ns(time, output, waves["v(phi_col)"], waves["v(vdd)"],
+                            after=LINE_SETTLE_FROM, final_at=LINE_SETTLE_FINAL)
         print(f"settle at {corner}:")
         agree("settle_ns", values["settle_ns"][0], settled, SETTLE_TOLERANCE_NS, "ns")
         runs.append((corner, corner_label(folder), time, output, edge, settled))
@@ -309,7 +315,7 @@ def settle_plot(png, corners=("ss_cold", "tt")):
     figure, (step, error) = plt.subplots(2, 1, figsize=(9, 5), dpi=100, sharex=True)
     for (corner, label, time, output, edge, settled), colour in zip(runs, ("tab:red", "tab:blue")):
         since = (time - edge) * 1e9
-        final = value_at(time, output, SETTLE_FINAL)
+        final = value_at(time, output, LINE_SETTLE_FINAL)
         step.plot(since, output, color=colour, linewidth=1.2, label=f"{corner} ({label})")
         error.plot(since, (output - final) * 1e3, color=colour, linewidth=1.2,
                    label=f"{corner}, within 1 mV after {settled:.0f} ns")
@@ -324,8 +330,8 @@ def settle_plot(png, corners=("ss_cold", "tt")):
     error.legend(fontsize=8, loc="upper right")
     for axes in (step, error):
         axes.grid(linewidth=0.3)
-    step.set_title(f"1 V output step at gain 4, {' and '.join(corners)}, halim_cdsamp and halim_pixel extracted",
-                   fontsize=10)
+    step.set_title(f"1 V output step at gain 4 with the row selected 0.3 us before phi_col, {' and '.join(corners)}, "
+                   "halim_cdsamp and halim_pixel extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)

@@ -1,7 +1,14 @@
 .subckt halim_cdsamp vdd vss col out sum vmid phi_rst phi_col gsel0 gsel1 gsel2 vbn vbp vbnc vbpc
 
 * COLUMN SOURCE
-xmcol col vbp vdd vdd sg13_hv_pmos w=48u l=2u ng=6              ; 6 x the vbp reference, 60 uA for the pixel follower's gm
+* The column source has a gate line of its own. col rises to vdd while no row
+* is selected and falls by about 1 V when one is, and through xmcol's gate that
+* step would kick vbp, which the beta multiplier takes about 1 us to recover.
+* The local diode recovers in tens of ns and keeps the kick off vbp.
+xmcol col vbcol vdd vdd sg13_hv_pmos w=48u l=2u ng=6            ; 12 x xmcdio, about 57 uA for the pixel follower's gm
+xmcref vbcol vbn vss vss sg13_hv_nmos w=2u l=4u                 ; about 5 uA from vbn, long for matching
+xmcdio vbcol vbcol vdd vdd sg13_hv_pmos w=4u l=2u               ; one unit of xmcol
+xcdec_col vbcol vdd cap_cmim w=30u l=30u                        ; 1.35 pF: about 30 ns with xmcdio, filters vbn's noise
 
 * CONTROL INVERTERS
 xmip_col phi_col_n phi_col vdd vdd sg13_hv_pmos w=2u l=0.45u
@@ -82,7 +89,7 @@ xmsink_l sink_left mirror vss vss sg13_hv_nmos w=20u l=1u ng=2   ; low Vov for r
 xmsink_r sink_right mirror vss vss sg13_hv_nmos w=20u l=1u ng=2
 
 * BIAS DECOUPLING
-* The OTA's slewing kicks the bias lines through the mirror gates, and vbp moves the column source.
+* The OTA's slewing kicks the bias lines through the mirror gates.
 xcdec_n vbn vss cap_cmim w=40u l=40u                           ; 2.4 pF
 xcdec_p vdd vbp cap_cmim w=40u l=40u
 xcdec_nc vbnc vss cap_cmim w=40u l=40u

@@ -38,7 +38,7 @@ def channel_log(code, offset_mv):
 
 def settle_path(root, corner, mode, gain):
     code = gain_records.GAINS.index(gain)
-    return root / "settle" / "spec" / "gain_settle" / f"{corner}_gain_code_{code}.0_lownoise_{MODES[mode]}.0" / "run.log"
+    return root / "settle" / "spec" / "gain_settle" / f"{corner}_gain_code_{code}.0_lownoise_{MODES[mode]}.0_reselect_1.0" / "run.log"
 
 
 def offset_path(root, corner, mode, gain):
@@ -134,6 +134,13 @@ def test_a_corner_named_twice_fails(corner):
 def test_an_unexpected_run_fails(corner):
     write(corner / "settle" / "spec" / "gain_settle" / "ss_cold_gain_code_4.0_lownoise_0.0" / "run.log",
           settle_log(150, 1.0))
+    assert gain_records.main([str(corner)]) == 1
+
+
+@pytest.mark.parametrize("suffix", ["", "_reselect_0.0"])
+def test_a_settle_run_that_keeps_the_row_selected_fails(corner, suffix):
+    held = settle_path(corner, "ss_cold", "standard", 2)
+    held.rename(held.parent.with_name(held.parent.name.replace("_reselect_1.0", suffix)))
     assert gain_records.main([str(corner)]) == 1
 
 

@@ -45,7 +45,7 @@ xadc out 0 cap_cmim w=25.82u l=25.82u
 * voltages. The copy has a supply of its own, so that it is not counted in
 * the supply current, and draws nothing from the channel.
 Vcolrep_supply colrep_vdd 0 {vdd}
-Bcolrep_gate colrep_gate 0 V=v(xchannel.vbp)
+Bcolrep_gate colrep_gate 0 V=v(xchannel.xamp.vbcol)
 Bcolrep_drain colrep_drain 0 V=v(xchannel.col)
 xcolrep colrep_drain colrep_gate colrep_vdd colrep_vdd sg13_hv_pmos w=48u l=2u ng=6
 
