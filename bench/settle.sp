@@ -105,11 +105,11 @@ xdac vdd 0 sum vmid phi_rst 0 0 0 0 0 vdd 0 halim_trimdac
 .control
 set num_threads=1
 save v(out) v(col) v(phi_col) v(vdd)
+let max_step = 1n
 if lownoise_flag > 0.5
-  tran 0.5n $&t_stop 0 0.5n
-else
-  tran 0.5n $&t_stop 0 1n
+  let max_step = 0.5n
 end
+tran 0.5n $&t_stop 0 $&max_step
 
 * LEVELS
 let col_before = 1e30

@@ -212,3 +212,8 @@ The plan for the work beyond the specification was reviewed against the specific
      - major
      - The in-line step row holds each step within 2%, and the DAC fault is aimed at it.
      - The planted fault trimdac_msb_swapping_unit fails trim_step (5.9% at tt, on its own run).
+   * - R36
+     - Reselecting the row 0.3 us before phi_col swings col 1.2 V, which kicks vbp through the column source's gate; settling took 592 to 640 ns.
+     - major
+     - A local diode line for the column source.
+     - Project row settle_line.

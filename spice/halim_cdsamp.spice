@@ -5,7 +5,7 @@
 * is selected and falls by about 1 V when one is, and through xmcol's gate that
 * step would kick vbp, which the beta multiplier takes about 1 us to recover.
 * The local diode recovers in tens of ns and keeps the kick off vbp.
-xmcol col vbcol vdd vdd sg13_hv_pmos w=48u l=2u ng=6            ; 12 x xmcdio, about 57 uA for the pixel follower's gm
+xmcol col vbcol vdd vdd sg13_hv_pmos w=48u l=2u ng=6            ; 12 x xmcdio, about 58 uA at tt for the pixel follower's gm
 xmcref vbcol vbn vss vss sg13_hv_nmos w=2u l=4u                 ; about 5 uA from vbn, long for matching
 xmcdio vbcol vbcol vdd vdd sg13_hv_pmos w=4u l=2u               ; one unit of xmcol
 xcdec_col vbcol vdd cap_cmim w=30u l=30u                        ; 1.35 pF: about 30 ns with xmcdio, filters vbn's noise

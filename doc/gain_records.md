@@ -2,7 +2,7 @@
 
 # Settling and dark offset at every gain
 
-Settling is read on bench/settle.sp, which steps the output by about 1 V at every gain because the plate step is scaled by 4 / gain. The time runs from phi_col rising to the output's last crossing of a 1 mV band around its final value.
+Settling is read on bench/settle.sp with reselect = 1, so the row is deselected through the rewrite and selected again 0.3 us before phi_col rises, as in the line. The output steps by about 1 V at every gain because the plate step is scaled by 4 / gain. The time runs from phi_col rising to the output's last crossing of a 1 mV band around its final value.
 
 Low-noise mode in that deck only switches the trim DAC's coarse offset capacitor. The pixel is read as in standard mode, so nothing cancels the capacitor's lift, and the output waits above vmid by about that lift times the gain. The step then ends higher than in standard mode. The output step is read from a level 40 ns after the DAC's release, so at high gain in low-noise mode it can read below the step that is actually settled.
 
@@ -12,16 +12,16 @@ The dark offset comes from the channel decks (bench/channel.sp and bench/channel
 
 | corner | mode | gain 1 | gain 2 | gain 4 | gain 8 |
 |---|---|---|---|---|---|
-| tt | standard | 141.2 | 143.8 | 161.5 | 205.8 |
-| tt | low-noise | 139.4 | 138.3 | 133.8 | 157.4 |
-| ss_cold | standard | 148.8 | 170.8 | 189.4 | 238.6 |
-| ss_cold | low-noise | 143.2 | 160.2 | 163.0 | 193.4 |
-| ff_hot | standard | 113.0 | 117.7 | 134.5 | 174.8 |
-| ff_hot | low-noise | 112.0 | 114.9 | 119.7 | 129.5 |
-| sf_cold | standard | 145.0 | 145.5 | 161.7 | 206.2 |
-| sf_cold | low-noise | 143.7 | 141.8 | 140.8 | 153.1 |
-| fs_hot | standard | 109.6 | 139.8 | 159.8 | 206.0 |
-| fs_hot | low-noise | 105.0 | 132.1 | 133.2 | 159.4 |
+| tt | standard | 129.9 | 130.5 | 150.6 | 197.6 |
+| tt | low-noise | 128.1 | 124.8 | 124.2 | 150.1 |
+| ss_cold | standard | 149.2 | 153.9 | 173.8 | 226.7 |
+| ss_cold | low-noise | 143.9 | 143.9 | 149.1 | 184.3 |
+| ff_hot | standard | 104.1 | 108.3 | 127.8 | 169.5 |
+| ff_hot | low-noise | 103.0 | 105.2 | 113.3 | 124.7 |
+| sf_cold | standard | 130.9 | 130.2 | 149.7 | 198.3 |
+| sf_cold | low-noise | 129.5 | 126.0 | 129.1 | 146.2 |
+| fs_hot | standard | 111.5 | 129.1 | 150.1 | 196.7 |
+| fs_hot | low-noise | 106.8 | 121.6 | 125.6 | 162.0 |
 
 All values in ns.
 
@@ -29,16 +29,16 @@ All values in ns.
 
 | corner | mode | gain 1 | gain 2 | gain 4 | gain 8 |
 |---|---|---|---|---|---|
-| tt | standard | 1.045 | 1.042 | 1.035 | 1.024 |
-| tt | low-noise | 1.043 | 1.035 | 1.006 | 0.892 |
-| ss_cold | standard | 1.004 | 1.048 | 1.042 | 1.034 |
-| ss_cold | low-noise | 1.000 | 1.037 | 0.999 | 0.856 |
-| ff_hot | standard | 1.039 | 1.035 | 1.027 | 1.013 |
-| ff_hot | low-noise | 1.038 | 1.030 | 1.007 | 0.918 |
-| sf_cold | standard | 1.047 | 1.043 | 1.036 | 1.025 |
-| sf_cold | low-noise | 1.045 | 1.037 | 1.009 | 0.898 |
-| fs_hot | standard | 0.940 | 1.038 | 1.032 | 1.022 |
-| fs_hot | low-noise | 0.937 | 1.030 | 0.998 | 0.857 |
+| tt | standard | 1.046 | 1.044 | 1.039 | 1.032 |
+| tt | low-noise | 1.044 | 1.037 | 1.009 | 0.899 |
+| ss_cold | standard | 1.008 | 1.050 | 1.046 | 1.042 |
+| ss_cold | low-noise | 1.005 | 1.039 | 1.003 | 0.864 |
+| ff_hot | standard | 1.040 | 1.037 | 1.030 | 1.021 |
+| ff_hot | low-noise | 1.039 | 1.032 | 1.010 | 0.924 |
+| sf_cold | standard | 1.048 | 1.046 | 1.040 | 1.032 |
+| sf_cold | low-noise | 1.046 | 1.039 | 1.013 | 0.906 |
+| fs_hot | standard | 0.942 | 1.041 | 1.036 | 1.031 |
+| fs_hot | low-noise | 0.940 | 1.033 | 1.002 | 0.865 |
 
 All values in V.
 
@@ -46,16 +46,16 @@ All values in V.
 
 | corner | mode | trim code | gain 1 | gain 2 | gain 4 | gain 8 |
 |---|---|---|---|---|---|---|
-| tt | standard | 24 | +0.49 | +1.00 | +1.99 | +3.89 |
-| tt | low-noise | 31 | +0.41 | +1.29 | +3.39 | +7.51 |
-| ss_cold | standard | 26 | +0.67 | +1.36 | +2.71 | +5.23 |
-| ss_cold | low-noise | 45 | +0.49 | +1.34 | +3.26 | +7.04 |
-| ff_hot | standard | 19 | +0.86 | +1.42 | +2.96 | +6.88 |
-| ff_hot | low-noise | 14 | +0.19 | +1.05 | +3.25 | +7.77 |
-| sf_cold | standard | 21 | +0.06 | -0.22 | -0.12 | -0.84 |
-| sf_cold | low-noise | 30 | +0.34 | +1.16 | +3.19 | +7.22 |
-| fs_hot | standard | 26 | +0.06 | +0.13 | +0.31 | +0.45 |
-| fs_hot | low-noise | 30 | +0.55 | +1.59 | +3.99 | +8.75 |
+| tt | standard | 24 | +0.17 | +0.35 | +0.55 | +0.50 |
+| tt | low-noise | 30 | +1.05 | +2.57 | +5.96 | +12.66 |
+| ss_cold | standard | 26 | +0.33 | +0.67 | +1.36 | +2.66 |
+| ss_cold | low-noise | 45 | +0.02 | +0.41 | +1.41 | +3.40 |
+| ff_hot | standard | 19 | +0.07 | +0.22 | +0.58 | +2.95 |
+| ff_hot | low-noise | 13 | +0.78 | +2.22 | +5.61 | +12.44 |
+| sf_cold | standard | 20 | +0.64 | +1.33 | +2.94 | +7.89 |
+| sf_cold | low-noise | 29 | +1.01 | +2.49 | +5.83 | +12.59 |
+| fs_hot | standard | 25 | +0.77 | +1.53 | +3.10 | +6.23 |
+| fs_hot | low-noise | 30 | -0.05 | +0.40 | +1.64 | +4.08 |
 
 Offsets are dark output minus vmid, in mV.
 
@@ -63,16 +63,16 @@ Offsets are dark output minus vmid, in mV.
 
 | corner | mode | gain 2 | gain 4 | gain 8 |
 |---|---|---|---|---|
-| tt | standard | +0.02 | +0.03 | -0.03 |
-| tt | low-noise | +0.47 | +1.75 | +4.23 |
-| ss_cold | standard | +0.02 | +0.03 | -0.13 |
-| ss_cold | low-noise | +0.36 | +1.30 | +3.12 |
-| ff_hot | standard | -0.30 | -0.48 | +0.00 |
-| ff_hot | low-noise | +0.67 | +2.49 | +6.25 |
-| sf_cold | standard | -0.34 | -0.36 | -1.32 |
-| sf_cold | low-noise | +0.48 | +1.83 | +4.50 |
-| fs_hot | standard | +0.01 | +0.07 | -0.03 |
-| fs_hot | low-noise | +0.49 | +1.79 | +4.35 |
+| tt | standard | +0.01 | -0.13 | -0.86 |
+| tt | low-noise | +0.47 | +1.76 | +4.26 |
+| ss_cold | standard | +0.01 | +0.04 | +0.02 |
+| ss_cold | low-noise | +0.37 | +1.33 | +3.24 |
+| ff_hot | standard | +0.08 | +0.30 | +2.39 |
+| ff_hot | low-noise | +0.66 | +2.49 | +6.20 |
+| sf_cold | standard | +0.05 | +0.38 | +2.77 |
+| sf_cold | low-noise | +0.47 | +1.79 | +4.51 |
+| fs_hot | standard | -0.01 | +0.02 | +0.07 |
+| fs_hot | low-noise | +0.50 | +1.84 | +4.48 |
 
 All values in mV.
 

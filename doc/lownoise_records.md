@@ -2,8 +2,8 @@
 
 | corner | samples | readout gain (V/V) | offset after trim (mV) | worst offset (mV) | fine code | untrimmed at code 32 (mV) | rows missed |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 0.952 to 0.970 | -0.55 to +1.22 | 1.22 | 27 to 34 | -6.0 to +1.9 | none |
-| ss_cold | 8 | 0.959 to 0.976 | -0.24 to +0.62 | 0.62 | 41 to 48 | +10.3 to +18.3 | none |
-| ff_hot | 8 | 0.945 to 0.966 | -1.34 to +1.70 | 1.70 | 11 to 16 | -26.3 to -18.5 | none |
-| sf_cold | 8 | 0.952 to 0.969 | -0.27 to +1.13 | 1.13 | 26 to 32 | -7.2 to +0.6 | none |
-| fs_hot | 8 | 0.952 to 0.970 | -1.21 to +1.36 | 1.36 | 27 to 33 | -7.2 to +0.8 | none |
+| tt | 8 | 0.953 to 0.967 | -1.25 to +1.05 | 1.25 | 26 to 34 | -6.6 to +1.1 | none |
+| ss_cold | 8 | 0.958 to 0.974 | -1.05 to +1.03 | 1.05 | 40 to 48 | +10.0 to +17.7 | none |
+| ff_hot | 8 | 0.942 to 0.961 | -1.59 to +1.61 | 1.61 | 8 to 17 | -27.1 to -19.3 | none |
+| sf_cold | 8 | 0.953 to 0.967 | -1.39 to +1.69 | 1.69 | 25 to 33 | -7.8 to -0.2 | none |
+| fs_hot | 8 | 0.950 to 0.964 | -1.04 to +1.01 | 1.04 | 25 to 33 | -7.8 to +0.2 | none |

@@ -30,7 +30,7 @@ Each variant gives xmcol a gate line of its own, vbcol, from a PMOS diode inside
 | 5 uA diode, 2.4 pF | 244.6 | | 0.6449 |
 | 5 uA diode, mirror 2/4 um, 1.35 pF (kept) | 169.4 (line timing of the committed deck) | | 0.6447 |
 
-A larger capacitor slows the line's own recovery. The variants' noise lies within 2.5 uV of each other and 10 to 13 uV above the landed amplifier's: the added term is the diode's and its mirror's own noise on the column source, which no size tried reduced by much, and a 10 uA line would cost 5 uA more of the supply for 2.5 uV. The 2/4 um mirror has four times the area of a 1/2 um device for the column current's matching, and its longer channel takes the column current slightly below 60 uA. A clamp on col that keeps xmcol in saturation was not tried: it would carry the column current through every deselected part of the line, about 26 uA more at tt in the 4.35 us line against the supply row's 300 uA.
+A larger capacitor slows the line's own recovery. The variants' noise lies within 2.5 uV of each other and 10 to 13 uV above the landed amplifier's: the added term is the diode's and its mirror's own noise on the column source, which no size tried reduced by much, and a 10 uA line would cost 5 uA more of the supply for 2.5 uV. The 2/4 um mirror has four times the area of a 1/2 um device for the column current's matching, and its longer channel takes the column current to 58.4 uA at tt (op with col held at 2.3 V, extracted amplifier). A clamp on col that keeps xmcol in saturation was not tried: it would carry the column current through every deselected part of the line, about 26 uA more at tt in the 4.35 us line against the supply row's 300 uA.
 
 ## The first drawing
 
